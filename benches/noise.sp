@@ -14,6 +14,8 @@
 * the ota_dc bench, and the DC solution holds each kicked line at its
 * measured level.
 * ------------------------------------------------------------------
+.include $ROOT/benches/stage_open.inc
+
 .param gain    = 2
 .param lbench  = 1e6
 .param lnoise  = 1e15
@@ -35,16 +37,11 @@
 .csparam ks8_amp  = {(1 - g8) * vdd}
 
 * ---------------------------------------------------------------- stage
-* the five cells wired as in cells/pga.cir, with vota added
-XBIAS avdd 0 iref en byp bp1 bp2 bn1 tailg sinkg vcm vcmi vsum bias_gen
-XOTA avdd 0 gn sump outp outn bp1 vctl bp2 bn1 tailg sinkg
-+ kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b cx ota_core
-XCMFB avdd 0 outp outn vcmi bp1 vctl p1o p1bo p2o p2bo hold cmfb
-XSW avdd 0 p1 p1d p2 p2d clk_en hold byp gs1 gs0 inp inn sump sumn outp outn vcmi vsum
-+ bota_p botb_p botc_p botd_p bota_n botb_n botc_n botd_n
+* the stage as pga, with vota at one OTA input
+xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0
++ sump sumn gn sump vctl vctl vcmi vsum bp1 bp2 bn1 tailg sinkg
 + kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b
-+ p1o p1bo p2o p2bo cx switches
-XCAP 0 sump sumn bota_p botb_p botc_p botd_p bota_n botb_n botc_n botd_n cap_array
++ kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b stage_open
 vota  gn     sumn dc 0 ac 0
 
 * spare array for C_total, positive side driven
@@ -138,8 +135,8 @@ xks8b ks8b   nks8 dcpath
 .option method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(tailg) v(sinkg) v(vcm) v(xbias.nl)
-+ v(bota_p) v(bota_n) i(vcapt)
+save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(tailg) v(sinkg) v(vcm) v(xdut.xbias.nl)
++ v(xdut.bota_p) v(xdut.bota_n) i(vcapt)
 
 let cycles = 6
 let tstop  = cycles * 200n + 98n
@@ -156,7 +153,7 @@ let tsmp2  = tstop - 100n
 * so the open paths carry a small one while the transient runs.
 op
 setplot const
-let line_nl = op1.v(xbias.nl)
+let line_nl = op1.v(xdut.xbias.nl)
 alter vtail dc = $&line_nl
 alter vsink dc = $&line_nl
 altermod lpath ind = 1n
@@ -210,7 +207,7 @@ alter @vinn[acmag] = 1
 alter @vinn[acphase] = 180
 ac lin 1 1meg 1meg
 let c_total = mag(i(vcapt)) / (2 * pi * 1meg)
-let divider = real((v(bota_p) - v(bota_n)) / (v(sump) - v(sumn)))
+let divider = real((v(xdut.bota_p) - v(xdut.bota_n)) / (v(sump) - v(sumn)))
 set cap_plot = $curplot
 setplot const
 let c_total = {$cap_plot}.c_total

@@ -13,6 +13,8 @@
 * and op_drift_mv is its change over the last cycle. The DC solution
 * then holds each line at its measured amplify level.
 * ------------------------------------------------------------------
+.include $ROOT/benches/stage_open.inc
+
 .param gain    = 1
 .param lbench  = 1e6
 .param g1      = {gain == 1 ? 1 : 0}
@@ -23,16 +25,11 @@
 .csparam lbench_c = {lbench}
 
 * ---------------------------------------------------------------- stage
-* the five cells wired as in cells/pga.cir, with the loop breaks
-XBIAS avdd 0 iref en byp bp1 bp2 bn1 tailg sinkg vcm vcmi vsum bias_gen
-XOTA avdd 0 gn gp outp outn bp1 vctlg bp2 bn1 tailg sinkg
-+ kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b cx ota_core
-XCMFB avdd 0 outp outn vcmi bp1 vctl p1o p1bo p2o p2bo hold cmfb
-XSW avdd 0 p1 p1d p2 p2d clk_en hold byp gs1 gs0 inp inn sump sumn outp outn vcmi vsum
-+ bota_p botb_p botc_p botd_p bota_n botb_n botc_n botd_n
+* the stage with the loop breaks at the OTA inputs and vctl
+xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0
++ sump sumn gn gp vctl vctlg vcmi vsum bp1 bp2 bn1 tailg sinkg
 + kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b
-+ p1o p1bo p2o p2bo cx switches
-XCAP 0 sump sumn bota_p botb_p botc_p botd_p bota_n botb_n botc_n botd_n cap_array
++ kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b stage_open
 
 * loop breaks
 vbrkn gn    sumn dc 0 ac 0
@@ -125,7 +122,7 @@ xks8b ks8b   nks8 dcpath
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(vctlg) v(gp) v(gn) v(tailg) v(sinkg)
-+ v(vcm) v(xbias.nl) v(xota.fold1) v(xota.fold2) i(vbrkp) i(vbrkn) i(vbrkc)
++ v(vcm) v(xdut.xbias.nl) v(xdut.xota.fold1) v(xdut.xota.fold2) i(vbrkp) i(vbrkn) i(vbrkc)
 
 * Vectors made here, before any analysis, sit in the const plot and
 * stay visible from every plot that follows.
@@ -142,7 +139,7 @@ let tsmp2  = tstop - 100n
 * nothing.
 op
 setplot const
-let line_nl = op1.v(xbias.nl)
+let line_nl = op1.v(xdut.xbias.nl)
 
 * pass 1 at the row's gain, pass 2 at gain 2 for its crossover
 let pass = 1
@@ -220,7 +217,7 @@ while pass <= 2
   let tv_mag = mag(tv)
   let tv_deg = 180 / pi * ph(tv)
   * folding pole where the folding node lags its gate by a further 45 deg
-  let fold_deg = 180 / pi * ph(-(v(xota.fold1) - v(xota.fold2)) / (v(gn) - v(gp)))
+  let fold_deg = 180 / pi * ph(-(v(xdut.xota.fold1) - v(xdut.xota.fold2)) / (v(gn) - v(gp)))
   meas ac fc_vinj when tv_mag=1 fall=1
   meas ac ph_vinj find tv_deg at=fc_vinj
   meas ac fold_pole when fold_deg=-45 fall=last

@@ -132,7 +132,7 @@ N 340 1200 440 1200 {lab=avdd}
 C {devices/lab_pin.sym} 440 1200 0 1 {name=lab40 lab=avdd}
 T {eight units of the folding sources,
 their current density} 240 1260 0 0 0.25 0.25 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=XMPRC L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=XMPRC L=0.6 W=116 nf=8 ad=16.82 as=21.02 pd=118.3 ps=147.9 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 660 1230 660 1250 {lab=bp1}
 C {devices/lab_pin.sym} 660 1250 0 1 {name=lab41 lab=bp1}
 N 620 1200 600 1200 {lab=bp2}
@@ -143,7 +143,7 @@ N 660 1200 760 1200 {lab=avdd}
 C {devices/lab_pin.sym} 760 1200 0 1 {name=lab44 lab=avdd}
 T {same density as the PMOS cascodes} 560 1260 0 0 0.25 0.25 {layer=13}
 T {cascode gate references} 240 1350 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1480 0 0 {name=XMPB L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1480 0 0 {name=XMPB L=2 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 340 1510 340 1530 {lab=bp2}
 C {devices/lab_pin.sym} 340 1530 0 1 {name=lab45 lab=bp2}
 N 300 1480 280 1480 {lab=bp2}
@@ -152,8 +152,8 @@ N 340 1450 340 1430 {lab=avdd}
 C {devices/lab_pin.sym} 340 1430 0 1 {name=lab47 lab=avdd}
 N 340 1480 440 1480 {lab=avdd}
 C {devices/lab_pin.sym} 440 1480 0 1 {name=lab48 lab=avdd}
-T {weak diode: sources at Vds,sat + 45
-mV at slow_hot} 240 1540 0 0 0.25 0.25 {layer=13}
+T {weak diode: sources 90 mV above
+Vds,sat at slow_hot, for the DC gain} 240 1540 0 0 0.25 0.25 {layer=13}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1480 0 0 {name=XMPN L=3 W=120 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 660 1510 660 1530 {lab=nb}
 C {devices/lab_pin.sym} 660 1530 0 1 {name=lab49 lab=nb}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 760 1480 0 1 {name=lab52 lab=avdd}
 T {30 uA brings bn1 up with bp1, so the
 sinks can take the current of the
 sources in hold} 560 1540 0 0 0.25 0.25 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1480 0 0 {name=XMPNC L=0.5 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1480 0 0 {name=XMPNC L=0.6 W=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 980 1510 980 1530 {lab=bn1}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=lab53 lab=bn1}
 N 940 1480 920 1480 {lab=bp2}
@@ -177,7 +177,7 @@ N 980 1480 1080 1480 {lab=avdd}
 C {devices/lab_pin.sym} 1080 1480 0 1 {name=lab56 lab=avdd}
 T {cascode of the bn1 branch, density
 of the PMOS cascodes} 880 1540 0 0 0.25 0.25 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1480 0 0 {name=XMNB L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 model=nfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1480 0 0 {name=XMNB L=4 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 model=nfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 1300 1450 1300 1430 {lab=bn1}
 C {devices/lab_pin.sym} 1300 1430 0 1 {name=lab57 lab=bn1}
 N 1260 1480 1240 1480 {lab=bn1}
@@ -186,8 +186,8 @@ N 1300 1510 1300 1530 {lab=avss}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=lab59 lab=avss}
 N 1300 1480 1400 1480 {lab=avss}
 C {devices/lab_pin.sym} 1400 1480 0 1 {name=lab60 lab=avss}
-T {weak diode: sinks at Vds,sat + 45 mV
-at slow_hot} 1200 1540 0 0 0.25 0.25 {layer=13}
+T {weak diode: sinks 95 mV above
+Vds,sat at slow_hot, for the DC gain} 1200 1540 0 0 0.25 0.25 {layer=13}
 T {wake one-shot, about 0.3 us after en rises} 240 1650 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 1760 0 0 {name=XRDLY L=450 mult=1 model=res_high_po_0p35 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"}
 N 320 1790 320 1810 {lab=en}
@@ -350,7 +350,7 @@ N 340 2480 440 2480 {lab=avdd}
 C {devices/lab_pin.sym} 440 2480 0 1 {name=lab121 lab=avdd}
 T {80 uA charges both lines, 14 pF, in
 0.15 us} 240 2540 0 0 0.25 0.25 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2480 0 0 {name=XMPLC L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2480 0 0 {name=XMPLC L=0.6 W=116 nf=8 ad=16.82 as=21.02 pd=118.3 ps=147.9 model=pfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 660 2510 660 2530 {lab=nl}
 C {devices/lab_pin.sym} 660 2530 0 1 {name=lab122 lab=nl}
 N 620 2480 600 2480 {lab=bp2}
@@ -361,7 +361,7 @@ N 660 2480 760 2480 {lab=avdd}
 C {devices/lab_pin.sym} 760 2480 0 1 {name=lab125 lab=avdd}
 T {cascode at the density of the PMOS
 cascodes} 560 2540 0 0 0.25 0.25 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2480 0 0 {name=XMNLC L=1 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 model=nfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2480 0 0 {name=XMNLC L=1 W=88 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 model=nfet_01v8 spiceprefix="" format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 N 980 2450 980 2430 {lab=nl}
 C {devices/lab_pin.sym} 980 2430 0 1 {name=lab126 lab=nl}
 N 940 2480 920 2480 {lab=bn1}

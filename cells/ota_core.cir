@@ -17,12 +17,12 @@ XMS2A fold2 bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=1040 nf=52 ad=150.8 as=1
 XMS2B fold2 vctl avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; matched to XMS1B
 
 * PMOS cascodes
-XMPC1 outn bp2 fold1 avdd sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 ; short L for the folding pole; 1 um/uA keeps Vds,sat near 0.15 V at 200 uA, slow_hot
-XMPC2 outp bp2 fold2 avdd sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 ; matched to XMPC1
+XMPC1 outn bp2 fold1 avdd sky130_fd_pr__pfet_01v8 L=0.6 W=312 nf=26 ad=45.24 as=48.72 pd=319.5 ps=344.1 ; L 0.6 um keeps the folding pole above 5x the gain-1 crossover; Vds,sat near 0.13 V at 200 uA, slow_hot
+XMPC2 outp bp2 fold2 avdd sky130_fd_pr__pfet_01v8 L=0.6 W=312 nf=26 ad=45.24 as=48.72 pd=319.5 ps=344.1 ; matched to XMPC1
 
 * NMOS cascodes
-XMNC1 outn bn1 sink1 avss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; Vds,sat near 0.13 V at 220 uA, slow_hot, so the 0.41 V low output keeps 60 mV margin
-XMNC2 outp bn1 sink2 avss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; matched to XMNC1
+XMNC1 outn bn1 sink1 avss sky130_fd_pr__nfet_01v8 L=1 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; Vds,sat near 0.11 V at 220 uA, slow_hot, so the 0.41 V low output keeps its margin
+XMNC2 outp bn1 sink2 avss sky130_fd_pr__nfet_01v8 L=1 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; matched to XMNC1
 
 * sinks
 XMK1 sink1 sinkg avss avss sky130_fd_pr__nfet_01v8 L=3 W=220 nf=22 ad=31.9 as=34.8 pd=226.4 ps=247 ; 22 units of 10 um at L 3 um: high Vds,sat lowers the sinks gm and their noise
@@ -39,8 +39,8 @@ XMCX2 cxn cx avss avss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 p
 * tail kick, two halves per gain
 XKT1A tailg ks1a avss sky130_fd_pr__cap_var_lvt W=6 L=1 VM=1 ; gain 1 raises the tail too: plate on the gain-1 driver that rises in amplify
 XKT1B tailg ks1b avss sky130_fd_pr__cap_var_lvt W=6 L=1 VM=1 ; other half of XKT1A
-XKT2A tailg kt2a avss sky130_fd_pr__cap_var_lvt W=16 L=1 VM=1 ; gain 2 raises the tail, kept small so the amplify tail stays under the sources / 1.2
-XKT2B tailg kt2b avss sky130_fd_pr__cap_var_lvt W=16 L=1 VM=1 ; other half of XKT2A
+XKT2A tailg kt2a avss sky130_fd_pr__cap_var_lvt W=20 L=1 VM=1 ; gain 2 raises the tail; the amplify tail stays under the sources / 1.2 at fast
+XKT2B tailg kt2b avss sky130_fd_pr__cap_var_lvt W=20 L=1 VM=1 ; other half of XKT2A
 XKT4A tailg kt4a avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; gain 4
 XKT4B tailg kt4b avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; other half of XKT4A
 XKT8A tailg kt8a avss sky130_fd_pr__cap_var_lvt W=18 L=1 VM=1 ; gain 8
@@ -49,8 +49,8 @@ XKT8B tailg kt8b avss sky130_fd_pr__cap_var_lvt W=18 L=1 VM=1 ; other half of XK
 * sink kick, opposite sense
 XKS1A sinkg kt1a avss sky130_fd_pr__cap_var_lvt W=6 L=1 VM=1 ; lowers the sinks at gain 1: plate on the gain-1 driver that falls in amplify
 XKS1B sinkg kt1b avss sky130_fd_pr__cap_var_lvt W=6 L=1 VM=1 ; other half of XKS1A
-XKS2A sinkg ks2a avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; gain 2
-XKS2B sinkg ks2b avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; other half of XKS2A
+XKS2A sinkg ks2a avss sky130_fd_pr__cap_var_lvt W=15 L=1 VM=1 ; gain 2
+XKS2B sinkg ks2b avss sky130_fd_pr__cap_var_lvt W=15 L=1 VM=1 ; other half of XKS2A
 XKS4A sinkg ks4a avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; gain 4
 XKS4B sinkg ks4b avss sky130_fd_pr__cap_var_lvt W=12 L=1 VM=1 ; other half of XKS4A
 XKS8A sinkg ks8a avss sky130_fd_pr__cap_var_lvt W=18 L=1 VM=1 ; gain 8
