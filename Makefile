@@ -6,6 +6,7 @@ ROOT   := $(CURDIR)
 BUILD  := build
 PYTHON ?= python3
 CELLS  := bias_gen ota_core cmfb switches cap_array pga
+comma  := ,
 
 CORNER ?= tt
 VDD    ?= 1.8
@@ -15,7 +16,7 @@ GAIN   ?= 2
 include mk/netlist.mk
 include mk/rtl.mk
 
-.PHONY: all cells sim wake cffc test pytest signoff junctions-check clean
+.PHONY: all cells sim wake probes cffc test pytest signoff junctions-check clean
 
 all: netlist cosim
 
@@ -30,18 +31,38 @@ junctions-check:
 
 # ---------------------------------------------------------------- runs
 
+# CORNER, VDD, TEMP and GAIN pick one run of a sign-off bench. ss maps to
+# the slow corner, or to slow_hot above 27 C, so both read the same models.
+SIGNOFF_CONFIG := signoff/noasettle.toml
+SIM_CORNER = $(strip \
+  $(if $(filter tt,$(CORNER)),typical, \
+  $(if $(filter ff,$(CORNER)),fast, \
+  $(if $(filter ss,$(CORNER)),$(if $(shell test $(TEMP) -gt 27 && echo hot),slow_hot,slow), \
+  $(error CORNER must be tt, ss or ff)))))
+SIM_AT = --at vdd=$(VDD) --at temp=$(TEMP) --at gain=$(GAIN)
+
+# one bench at the chosen point, then every figure that it printed
+define sim_bench
+	signoff sim $(SIGNOFF_CONFIG) $(1) --corner $(SIM_CORNER) $(2) --samples 0 --out $(BUILD)/$(1)
+	@for log in $(BUILD)/$(1)/spec/$(1)/*/run.log; do \
+	  echo "== $(1) $$(basename $$(dirname $$log))"; grep -E '^[a-z_0-9]+ = ' $$log; \
+	done
+endef
+
 sim: netlist
-	$(PYTHON) tools/run_stage.py sim --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --gain $(GAIN)
+	$(call sim_bench,settle,$(SIM_AT))
 
 wake: netlist cosim
-	$(PYTHON) tools/run_stage.py wake --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --gain $(GAIN)
+	$(call sim_bench,wake,$(SIM_AT) --at dvdd=$(VDD))
 
-# The kick against a stage with static kick plates, at every gain; reported
+# device probes of the output stack, on the schematic only
+probes: netlist cosim
+	$(call sim_bench,settle_probes,$(SIM_AT) --schematic)
+	$(call sim_bench,wake_probes,$(SIM_AT) --at dvdd=$(VDD) --schematic)
+
+# the kick against static kick plates, at every gain; reported
 cffc: netlist
-	@status=0; for gain in 1 2 4 8; do \
-	  $(PYTHON) tools/run_stage.py cffc --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --gain $$gain \
-	    || status=1; \
-	done; exit $$status
+	$(call sim_bench,cffc,--at vdd=$(VDD) --at temp=$(TEMP) --at gain=1$(comma)2$(comma)4$(comma)8)
 
 # ---------------------------------------------------------------- tests
 
