@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/cap_array.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* cap_array.sym  symbol of the sampling capacitor array
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit

@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/switches.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* switches.sym  symbol of the switch network and its logic
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit
