@@ -23,7 +23,7 @@ C {devices/iopin.sym} 40 580 0 1 {name=p7 lab=clk_en}
 C {devices/iopin.sym} 20 110 0 1 {name=p8 lab=hold}
 C {devices/iopin.sym} 320 110 0 1 {name=p9 lab=byp}
 C {devices/iopin.sym} 20 2310 0 1 {name=p10 lab=gs1}
-C {devices/iopin.sym} 300 2310 0 1 {name=p11 lab=gs0}
+C {devices/iopin.sym} 360 2310 0 1 {name=p11 lab=gs0}
 C {devices/iopin.sym} 2560 160 0 1 {name=p12 lab=inp}
 C {devices/iopin.sym} 2560 1160 0 1 {name=p13 lab=inn}
 C {devices/iopin.sym} 3960 200 0 0 {name=p14 lab=sump}
@@ -378,8 +378,8 @@ T {gain decode} 0 2060 0 0 0.5 0.5 {layer=4}
 T {group selects} 0 2140 0 0 0.3 0.3 {layer=4}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l46 lab=avdd}
 C {devices/lab_pin.sym} 20 2480 0 0 {name=l47 lab=avss}
-N 20 2200 1300 2200 {}
-N 20 2480 1300 2480 {}
+N 20 2200 1360 2200 {}
+N 20 2480 1360 2480 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 2260 0 0 {name=MI34 L=0.25 W=1 nf=1 body=avdd}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 2360 0 0 {name=MI33 L=0.15 W=0.5 nf=1 body=avss}
 N 120 2200 120 2230 {}
@@ -389,44 +389,44 @@ N 80 2260 80 2360 {}
 N 20 2310 80 2310 {}
 N 120 2310 200 2310 {}
 C {devices/lab_pin.sym} 200 2310 0 1 {name=l48 lab=gs1b}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 2260 0 0 {name=MI36 L=0.25 W=1 nf=1 body=avdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 380 2360 0 0 {name=MI35 L=0.15 W=0.5 nf=1 body=avss}
-N 400 2200 400 2230 {}
-N 400 2290 400 2330 {}
-N 400 2390 400 2480 {}
-N 360 2260 360 2360 {}
-N 300 2310 360 2310 {}
-N 400 2310 480 2310 {}
-C {devices/lab_pin.sym} 480 2310 0 1 {name=l49 lab=gs0b}
-C {sky130_fd_pr/pfet3_01v8.sym} 700 2260 0 0 {name=MP15 L=0.25 W=1 nf=1 body=avdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 900 2260 0 0 {name=MP16 L=0.25 W=1 nf=1 body=avdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 2360 0 0 {name=MN15 L=0.15 W=1 nf=1 body=avss}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 2420 0 0 {name=MN16 L=0.15 W=1 nf=1 body=avss}
-N 720 2200 720 2230 {}
-N 920 2200 920 2230 {}
-N 720 2290 720 2330 {}
-N 920 2290 920 2310 {}
-N 720 2310 920 2310 {}
-N 720 2450 720 2480 {}
-N 680 2260 680 2360 {}
-N 620 2310 680 2310 {}
-N 640 2420 680 2420 {}
-C {devices/lab_pin.sym} 620 2310 0 0 {name=l50 lab=gs1}
-C {devices/lab_pin.sym} 640 2420 0 0 {name=l51 lab=gs0}
-C {devices/lab_pin.sym} 880 2260 0 0 {name=l52 lab=gs0}
-N 920 2310 1080 2310 {}
-C {devices/lab_wire.sym} 1020 2310 0 0 {name=l53 lab=selb}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 2260 0 0 {name=MI38 L=0.25 W=1 nf=1 body=avdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 2360 0 0 {name=MI37 L=0.15 W=0.5 nf=1 body=avss}
-N 1120 2200 1120 2230 {}
-N 1120 2290 1120 2330 {}
-N 1120 2390 1120 2480 {}
-N 1080 2260 1080 2360 {}
-N 1120 2310 1200 2310 {}
-C {devices/lab_pin.sym} 1200 2310 0 1 {name=l54 lab=selbb}
+C {sky130_fd_pr/pfet3_01v8.sym} 440 2260 0 0 {name=MI36 L=0.25 W=1 nf=1 body=avdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 440 2360 0 0 {name=MI35 L=0.15 W=0.5 nf=1 body=avss}
+N 460 2200 460 2230 {}
+N 460 2290 460 2330 {}
+N 460 2390 460 2480 {}
+N 420 2260 420 2360 {}
+N 360 2310 420 2310 {}
+N 460 2310 540 2310 {}
+C {devices/lab_pin.sym} 540 2310 0 1 {name=l49 lab=gs0b}
+C {sky130_fd_pr/pfet3_01v8.sym} 760 2260 0 0 {name=MP15 L=0.25 W=1 nf=1 body=avdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 2260 0 0 {name=MP16 L=0.25 W=1 nf=1 body=avdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 760 2360 0 0 {name=MN15 L=0.15 W=1 nf=1 body=avss}
+C {sky130_fd_pr/nfet3_01v8.sym} 760 2420 0 0 {name=MN16 L=0.15 W=1 nf=1 body=avss}
+N 780 2200 780 2230 {}
+N 980 2200 980 2230 {}
+N 780 2290 780 2330 {}
+N 980 2290 980 2310 {}
+N 780 2310 980 2310 {}
+N 780 2450 780 2480 {}
+N 740 2260 740 2360 {}
+N 680 2310 740 2310 {}
+N 700 2420 740 2420 {}
+C {devices/lab_pin.sym} 680 2310 0 0 {name=l50 lab=gs1}
+C {devices/lab_pin.sym} 700 2420 0 0 {name=l51 lab=gs0}
+C {devices/lab_pin.sym} 940 2260 0 0 {name=l52 lab=gs0}
+N 980 2310 1140 2310 {}
+C {devices/lab_wire.sym} 1080 2310 0 0 {name=l53 lab=selb}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 2260 0 0 {name=MI38 L=0.25 W=1 nf=1 body=avdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 2360 0 0 {name=MI37 L=0.15 W=0.5 nf=1 body=avss}
+N 1180 2200 1180 2230 {}
+N 1180 2290 1180 2330 {}
+N 1180 2390 1180 2480 {}
+N 1140 2260 1140 2360 {}
+N 1180 2310 1260 2310 {}
+C {devices/lab_pin.sym} 1260 2310 0 1 {name=l54 lab=selbb}
 T {logic inverters} 60 2495 0 0 0.25 0.25 {}
-T {group b is feedback below gain 8} 660 2495 0 0 0.25 0.25 {}
-T {logic inverter} 1060 2495 0 0 0.25 0.25 {}
+T {group b is feedback below gain 8} 720 2495 0 0 0.25 0.25 {}
+T {logic inverter} 1120 2495 0 0 0.25 0.25 {}
 
 C {devices/lab_pin.sym} 20 2600 0 0 {name=l55 lab=avdd}
 C {devices/lab_pin.sym} 20 2880 0 0 {name=l56 lab=avss}
