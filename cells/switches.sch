@@ -10,7 +10,7 @@ S {}
 E {}
 T {switches  sampling switches, phase gating, gain decode, kick drivers} 0 -420 0 0 0.6 0.6 {}
 T {Logic PMOS are drawn at L = 0.25 um. At 0.15 um they leak about 50 nA/um at ff and 85 C, which alone would break the power-down budget.
-Analog gates are LVT. Standard devices at ss, -20 C and 1.62 V leave a gate at 30 kOhm at mid-rail, LVT keeps it near 2 kOhm.
+Analog gates are LVT. Standard devices at ss, -20 C and 1.62 V leave a gate at 30 kOhm at mid-rail, and LVT keeps it near 2 kOhm.
 Capacitors to avss are estimated wire loads, kept until the block is drawn.} 0 -360 0 0 0.3 0.3 {}
 
 C {devices/iopin.sym} 20 0 0 1 {name=p1 lab=avdd}

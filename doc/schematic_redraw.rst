@@ -18,7 +18,7 @@ under the gate. Repeated gates of the feedback and cross enables and of
 the kick drivers are instance arrays on bus nets, so a device such as
 ``XMTRAN1[2]`` appears in the netlist once for each element.
 
-Every device uses the kit's three-terminal symbols (nfet3_01v8,
+Every transistor uses the kit's three-terminal symbols (nfet3_01v8,
 pfet3_01v8 and their LVT forms) with the body set to avss or avdd and
 the kit's own format, so ad, as, pd and ps follow from W and nf. The
 eight estimated wire loads are drawn beside the nets they load.
