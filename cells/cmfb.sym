@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/cmfb.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* cmfb.sym  switched-capacitor common-mode feedback
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit
