@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/pga.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* pga.sym  analog top of the gain stage
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit
