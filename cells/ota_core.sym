@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/ota_core.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* ota_core.sym  folded-cascode OTA core
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit
