@@ -22,13 +22,13 @@ XMN2 bp2 nd avss avss sky130_fd_pr__nfet_01v8 L=3 W=14 nf=1 ad=4.06 as=4.06 pd=2
 
 * PMOS reference, low-voltage cascode
 XMPR px bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=320 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; eight units of the folding sources, their current density
-XMPRC bp1 bp2 px avdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; same density as the PMOS cascodes
+XMPRC bp1 bp2 px avdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; same density as the PMOS cascodes
 
 * cascode gate references
-XMPB bp2 bp2 avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak diode puts the sources 0.2 V into saturation
+XMPB bp2 bp2 avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; weak diode puts the sources 0.2 V into saturation
 XMPN nb bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=120 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 ; 30 uA brings bn1 up with bp1, so the sinks can take the current of the sources in hold
-XMPNC bn1 bp2 nb avdd sky130_fd_pr__pfet_01v8 L=0.5 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; cascode of the bn1 branch
-XMNB bn1 bn1 avss avss sky130_fd_pr__nfet_01v8 L=4 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; weak diode puts the sinks 0.2 V into saturation
+XMPNC bn1 bp2 nb avdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; cascode of the bn1 branch
+XMNB bn1 bn1 avss avss sky130_fd_pr__nfet_01v8 L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; weak diode puts the sinks 0.2 V into saturation
 
 * wake one-shot, about 0.3 us after en rises
 XRDLY en dly avss sky130_fd_pr__res_high_po_0p35 L=450 mult=1 ; 450 kOhm with 1 pF, the boost runs until bp1 is near its level
@@ -51,9 +51,9 @@ XMPBS1 pb1 boostb bp1 avdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.
 
 * line source, eight units
 XMPL nlp bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=320 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9 ; 80 uA charges both lines, 14 pF, in 0.15 us
-XMPLC nl bp2 nlp avdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; cascode at the density of the PMOS cascodes
-XMNLC nl bn1 nlx avss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; low-voltage cascode at the density of the output cascodes
-XMNL nlx nl avss avss sky130_fd_pr__nfet_01v8 L=3 W=112 nf=8 ad=16.24 as=20.3 pd=114.3 ps=142.9 ; eight units, Vds matched to the sinks
+XMPLC nl bp2 nlp avdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; cascode at the density of the PMOS cascodes
+XMNLC nl bn1 nlx avss sky130_fd_pr__nfet_01v8 L=1 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; low-voltage cascode at the density of the output cascodes
+XMNL nlx nl avss avss sky130_fd_pr__nfet_01v8 L=3 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; eight units, Vds matched to the sinks
 
 * kicked lines
 XRT1 nl rt1 avss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 ; tail line, five segments

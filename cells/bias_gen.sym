@@ -1,5 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by tools/cir2sch.py from cells/bias_gen.cir. Edit the deck, not this file.
+* ------------------------------------------------------------------
+* bias_gen.sym  bias lines, references and kicked lines
+* ------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit
