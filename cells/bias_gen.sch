@@ -351,31 +351,43 @@ C {devices/lab_pin.sym} 2360 450 0 0 {name=l73 lab=avss}
 
 T {power-down pulls} 40 560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 680 0 0 {name=MP1 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 220 650 0 0 {name=l74 lab=nd}
+N 220 650 220 620 {lab=nd}
+C {devices/lab_pin.sym} 220 620 0 0 {name=l74 lab=nd}
 C {devices/lab_pin.sym} 180 680 0 0 {name=l75 lab=enb}
-C {devices/lab_pin.sym} 220 710 0 0 {name=l76 lab=avss}
+N 220 710 220 740 {lab=avss}
+C {devices/lab_pin.sym} 220 740 0 0 {name=l76 lab=avss}
 C {sky130_fd_pr/nfet3_01v8.sym} 460 680 0 0 {name=MP2 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 480 650 0 0 {name=l77 lab=tailg}
+N 480 650 480 620 {lab=tailg}
+C {devices/lab_pin.sym} 480 620 0 0 {name=l77 lab=tailg}
 C {devices/lab_pin.sym} 440 680 0 0 {name=l78 lab=enb}
-C {devices/lab_pin.sym} 480 710 0 0 {name=l79 lab=avss}
+N 480 710 480 740 {lab=avss}
+C {devices/lab_pin.sym} 480 740 0 0 {name=l79 lab=avss}
 C {sky130_fd_pr/nfet3_01v8.sym} 720 680 0 0 {name=MP3 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 740 650 0 0 {name=l80 lab=sinkg}
+N 740 650 740 620 {lab=sinkg}
+C {devices/lab_pin.sym} 740 620 0 0 {name=l80 lab=sinkg}
 C {devices/lab_pin.sym} 700 680 0 0 {name=l81 lab=enb}
-C {devices/lab_pin.sym} 740 710 0 0 {name=l82 lab=avss}
+N 740 710 740 740 {lab=avss}
+C {devices/lab_pin.sym} 740 740 0 0 {name=l82 lab=avss}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 680 0 0 {name=MP4 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 1000 650 0 0 {name=l83 lab=bn1}
+N 1000 650 1000 620 {lab=bn1}
+C {devices/lab_pin.sym} 1000 620 0 0 {name=l83 lab=bn1}
 C {devices/lab_pin.sym} 960 680 0 0 {name=l84 lab=enb}
-C {devices/lab_pin.sym} 1000 710 0 0 {name=l85 lab=avss}
+N 1000 710 1000 740 {lab=avss}
+C {devices/lab_pin.sym} 1000 740 0 0 {name=l85 lab=avss}
 C {sky130_fd_pr/pfet3_01v8.sym} 1240 680 0 0 {name=MP5 model=pfet_01v8 W=2 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
-C {devices/lab_pin.sym} 1260 650 0 0 {name=l86 lab=avdd}
+N 1260 650 1260 620 {lab=avdd}
+C {devices/lab_pin.sym} 1260 620 0 0 {name=l86 lab=avdd}
 C {devices/lab_pin.sym} 1220 680 0 0 {name=l87 lab=en}
-C {devices/lab_pin.sym} 1260 710 0 0 {name=l88 lab=bp1}
+N 1260 710 1260 740 {lab=bp1}
+C {devices/lab_pin.sym} 1260 740 0 0 {name=l88 lab=bp1}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 680 0 0 {name=MP6 model=pfet_01v8 W=2 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
-C {devices/lab_pin.sym} 1520 650 0 0 {name=l89 lab=avdd}
+N 1520 650 1520 620 {lab=avdd}
+C {devices/lab_pin.sym} 1520 620 0 0 {name=l89 lab=avdd}
 C {devices/lab_pin.sym} 1480 680 0 0 {name=l90 lab=en}
-C {devices/lab_pin.sym} 1520 710 0 0 {name=l91 lab=bp2}
+N 1520 710 1520 740 {lab=bp2}
+C {devices/lab_pin.sym} 1520 740 0 0 {name=l91 lab=bp2}
 T {mirrors, tail without waiting for the line, sinks, NMOS cascodes,
-sources and PMOS cascodes off in power-down} 40 760 0 0 0.25 0.25 {layer=8}
+sources and PMOS cascodes off in power-down} 40 780 0 0 0.25 0.25 {layer=8}
 
 T {common-mode divider, 12 equal units} 2600 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2680 200 0 0 {name=MDT model=pfet_01v8 W=10 L=0.25 nf=2 mult=1 body=avdd spiceprefix=X}
@@ -474,7 +486,8 @@ pulls vcmi and must not move the pin,
 lvt passes mid-rail at slow} 3100 880 0 0 0.25 0.25 {layer=8}
 
 T {vcm keep-alive, on in power-down too} 3420 80 0 0 0.4 0.4 {}
-C {devices/lab_pin.sym} 3560 250 0 0 {name=l117 lab=avdd}
+N 3560 250 3560 220 {lab=avdd}
+C {devices/lab_pin.sym} 3560 220 0 0 {name=l117 lab=avdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3560 280 2 0 {name=RK1 model=res_high_po_0p35 L=1000 mult=1 spiceprefix=X}
 N 3560 310 3560 330 {lab=rk1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3560 360 2 0 {name=RK2 model=res_high_po_0p35 L=1000 mult=1 spiceprefix=X}
@@ -487,18 +500,19 @@ N 3560 550 3560 570 {lab=rk4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3560 600 2 0 {name=RK5 model=res_high_po_0p35 L=1000 mult=1 spiceprefix=X}
 N 3560 630 3560 650 {lab=rk5}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3560 680 2 0 {name=RK6 model=res_high_po_0p35 L=1000 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3560 710 0 0 {name=l118 lab=avss}
+N 3560 710 3560 740 {lab=avss}
+C {devices/lab_pin.sym} 3560 740 0 0 {name=l118 lab=avss}
 C {devices/lab_pin.sym} 3580 280 0 1 {name=l119 lab=avss}
 C {devices/lab_pin.sym} 3580 360 0 1 {name=l120 lab=avss}
 C {devices/lab_pin.sym} 3580 440 0 1 {name=l121 lab=avss}
 C {devices/lab_pin.sym} 3580 520 0 1 {name=l122 lab=avss}
 C {devices/lab_pin.sym} 3580 600 0 1 {name=l123 lab=avss}
 C {devices/lab_pin.sym} 3580 680 0 1 {name=l124 lab=avss}
-N 3560 480 3640 480 {lab=vcm}
-N 3640 480 3720 480 {lab=vcm}
-C {devices/iopin.sym} 3720 480 0 0 {name=port11 lab=vcm}
-C {devices/capa.sym} 3640 510 0 0 {name=C6 value=30f}
-C {devices/lab_pin.sym} 3640 540 0 0 {name=l125 lab=avss}
+N 3560 480 3680 480 {lab=vcm}
+N 3680 480 3760 480 {lab=vcm}
+C {devices/iopin.sym} 3760 480 0 0 {name=port11 lab=vcm}
+C {devices/capa.sym} 3680 510 0 0 {name=C6 value=30f}
+C {devices/lab_pin.sym} 3680 540 0 0 {name=l125 lab=avss}
 T {6 MOhm string holds vcm at avdd/2
 in power-down, 0.4 uA at ff and 1.98 V
 C6, estimated wire load, routing to the pin} 3420 120 0 0 0.25 0.25 {layer=8}
