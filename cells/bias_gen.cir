@@ -22,13 +22,13 @@ XMN2 bp2 nd avss avss sky130_fd_pr__nfet_01v8 L=3 W=14 nf=1 ad=4.06 as=4.06 pd=2
 
 * PMOS reference, low-voltage cascode
 XMPR px bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=320 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2 ; eight units of the folding sources, their current density
-XMPRC bp1 bp2 px avdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; same density as the PMOS cascodes
+XMPRC bp1 bp2 px avdd sky130_fd_pr__pfet_01v8 L=0.6 W=116 nf=8 ad=16.82 as=21.02 pd=118.3 ps=147.9 ; same density as the PMOS cascodes
 
 * cascode gate references
-XMPB bp2 bp2 avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; weak diode puts the sources 0.2 V into saturation
+XMPB bp2 bp2 avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; weak diode: sources 90 mV above Vds,sat at slow_hot, for the DC gain
 XMPN nb bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=120 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 ; 30 uA brings bn1 up with bp1, so the sinks can take the current of the sources in hold
-XMPNC bn1 bp2 nb avdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; cascode of the bn1 branch
-XMNB bn1 bn1 avss avss sky130_fd_pr__nfet_01v8 L=4 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; weak diode puts the sinks 0.2 V into saturation
+XMPNC bn1 bp2 nb avdd sky130_fd_pr__pfet_01v8 L=0.6 W=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; cascode of the bn1 branch, density of the PMOS cascodes
+XMNB bn1 bn1 avss avss sky130_fd_pr__nfet_01v8 L=4 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; weak diode: sinks 95 mV above Vds,sat at slow_hot, for the DC gain
 
 * wake one-shot, about 0.3 us after en rises
 XRDLY en dly avss sky130_fd_pr__res_high_po_0p35 L=450 mult=1 ; 450 kOhm with 1 pF, the boost runs until bp1 is near its level
@@ -51,9 +51,9 @@ XMPBS1 pb1 boostb bp1 avdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.
 
 * line source, eight units
 XMPL nlp bp1 avdd avdd sky130_fd_pr__pfet_01v8 L=3 W=320 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9 ; 80 uA charges both lines, 14 pF, in 0.15 us
-XMPLC nl bp2 nlp avdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; cascode at the density of the PMOS cascodes
-XMNLC nl bn1 nlx avss sky130_fd_pr__nfet_01v8 L=1 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; low-voltage cascode at the density of the output cascodes
-XMNL nlx nl avss avss sky130_fd_pr__nfet_01v8 L=3 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; eight units, Vds matched to the sinks
+XMPLC nl bp2 nlp avdd sky130_fd_pr__pfet_01v8 L=0.6 W=116 nf=8 ad=16.82 as=21.02 pd=118.3 ps=147.9 ; cascode at the density of the PMOS cascodes
+XMNLC nl bn1 nlx avss sky130_fd_pr__nfet_01v8 L=1 W=88 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 ; low-voltage cascode at the density of the output cascodes
+XMNL nlx nl avss avss sky130_fd_pr__nfet_01v8 L=3 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; eight units of 10 um, the density of the tail and sinks
 
 * kicked lines
 XRT1 nl rt1 avss sky130_fd_pr__res_high_po_0p35 L=200 mult=1 ; tail line, five segments
