@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 540 -460 0 0 {name=l7 lab=bp1}
 N 580 -560 580 -490 {lab=avdd}
 N 580 -430 580 -390 {lab=px}
 C {devices/lab_wire.sym} 580 -410 0 0 {name=l8 lab=px}
-C {sky130_fd_pr/pfet3_01v8.sym} 560 -360 0 0 {name=MPRC model=pfet_01v8 W=80 L=0.5 nf=8 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 560 -360 0 0 {name=MPRC model=pfet_01v8 W=116 L=0.6 nf=8 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 540 -360 0 0 {name=l9 lab=bp2}
 N 580 -330 580 -300 {lab=bp1}
 N 580 -300 580 -230 {lab=bp1}
@@ -81,7 +81,7 @@ MPRC, the density of
 the PMOS cascodes} 240 10 0 0 0.25 0.25 {layer=8}
 
 T {cascode gate references} 740 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 760 -460 0 0 {name=MPB model=pfet_01v8 W=7 L=2 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 760 -460 0 0 {name=MPB model=pfet_01v8 W=5.2 L=2 nf=1 mult=1 body=avdd spiceprefix=X}
 N 780 -560 780 -490 {lab=avdd}
 N 740 -460 740 -415 {lab=bp2}
 N 740 -415 780 -415 {lab=bp2}
@@ -95,21 +95,22 @@ C {devices/lab_pin.sym} 940 -460 0 0 {name=l12 lab=bp1}
 N 980 -560 980 -490 {lab=avdd}
 N 980 -430 980 -390 {lab=nb}
 C {devices/lab_wire.sym} 980 -410 0 0 {name=l13 lab=nb}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -360 0 0 {name=MPNC model=pfet_01v8 W=30 L=0.5 nf=3 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -360 0 0 {name=MPNC model=pfet_01v8 W=44 L=0.6 nf=4 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 940 -360 0 0 {name=l14 lab=bp2}
 N 980 -330 980 -300 {lab=bn1}
 N 980 -300 980 -245 {lab=bn1}
 N 980 -245 980 -230 {lab=bn1}
 C {devices/lab_wire.sym} 980 -280 0 0 {name=l15 lab=bn1}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 -200 0 0 {name=MNB model=nfet_01v8 W=7.5 L=4 nf=1 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -200 0 0 {name=MNB model=nfet_01v8 W=6.5 L=4 nf=1 mult=1 body=avss spiceprefix=X}
 N 940 -200 940 -245 {lab=bn1}
 N 940 -245 980 -245 {lab=bn1}
 N 980 -170 980 -120 {lab=avss}
-T {MPB and MNB, weak diodes put the sources and sinks
-0.2 V into saturation
+T {MPB and MNB, weak diodes for the DC gain, the sources
+90 mV and the sinks 95 mV above Vds,sat at slow_hot
 MPN, 30 uA brings bn1 up with bp1, so the sinks
 can take the current of the sources in hold
-MPNC, cascode of the bn1 branch} 700 10 0 0 0.25 0.25 {layer=8}
+MPNC, cascode of the bn1 branch at the density
+of the PMOS cascodes} 700 10 0 0 0.25 0.25 {layer=8}
 
 T {wake boost} 1140 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1160 -460 0 0 {name=MPB1 model=pfet_01v8 W=200 L=1 nf=10 mult=1 body=avdd spiceprefix=X}
@@ -140,12 +141,12 @@ C {devices/lab_pin.sym} 1360 -460 0 0 {name=l23 lab=bp1}
 N 1400 -560 1400 -490 {lab=avdd}
 N 1400 -430 1400 -390 {lab=nlp}
 C {devices/lab_wire.sym} 1400 -410 0 0 {name=l24 lab=nlp}
-C {sky130_fd_pr/pfet3_01v8.sym} 1380 -360 0 0 {name=MPLC model=pfet_01v8 W=80 L=0.5 nf=8 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1380 -360 0 0 {name=MPLC model=pfet_01v8 W=116 L=0.6 nf=8 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -360 0 0 {name=l25 lab=bp2}
 N 1400 -330 1400 -315 {lab=nl}
 N 1400 -315 1400 -300 {lab=nl}
 C {devices/lab_wire.sym} 1400 -315 0 0 {name=l26 lab=nl}
-C {sky130_fd_pr/nfet3_01v8.sym} 1380 -270 0 0 {name=MNLC model=nfet_01v8 W=64 L=1 nf=8 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 -270 0 0 {name=MNLC model=nfet_01v8 W=88 L=1 nf=8 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -270 0 0 {name=l27 lab=bn1}
 N 1400 -240 1400 -225 {lab=nlx}
 N 1400 -225 1400 -210 {lab=nlx}
@@ -156,7 +157,7 @@ N 1400 -150 1400 -120 {lab=avss}
 T {MPL, 80 uA charges both lines (14 pF) in 0.15 us
 MPLC, the density of the PMOS cascodes
 MNLC, low-voltage cascode at the density of the output cascodes
-MNL, Vds matched to the sinks} 1340 10 0 0 0.25 0.25 {layer=8}
+MNL, eight units of 10 um at the density of the tail and sinks} 1340 10 0 0 0.25 0.25 {layer=8}
 
 T {tail line} 1640 -640 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} 1700 -510 0 0 {name=l30 lab=nl}

@@ -37,8 +37,9 @@ C {devices/lab_pin.sym} 660 -520 0 0 {name=l1 lab=bp1}
 T {CMFB share, 4 units matched
 to bp1, so hold leaves
 no imbalance} 300 -660 0 0 0.25 0.25 {layer=8}
-T {fixed share,
-Vds,sat near 0.13 V} 600 -660 0 0 0.25 0.25 {layer=8}
+T {fixed share, 26 units, 300 uA with MS1B,
+1.2 times the largest amplify tail
+(fast corner, gains 2 and 8)} 600 -660 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 1320 -520 0 1 {name=MS2A model=pfet_01v8 W=1040 L=3 nf=52 mult=1 body=avdd spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1560 -520 0 1 {name=MS2B model=pfet_01v8 W=160 L=3 nf=8 mult=1 body=avdd spiceprefix=X}
@@ -71,14 +72,17 @@ T {C1 and C2, estimated wire
 loads, folding node routing} 1680 -440 0 0 0.25 0.25 {layer=8}
 
 T {PMOS cascodes} 100 -450 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 -400 0 0 {name=MPC1 model=pfet_01v8 W=200 L=0.5 nf=20 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 -400 0 0 {name=MPC1 model=pfet_01v8 W=312 L=0.6 nf=26 mult=1 body=avdd spiceprefix=X}
 C {devices/iopin.sym} 660 -400 0 1 {name=port9 lab=bp2}
 N 700 -370 700 -340 {lab=outn}
-C {sky130_fd_pr/pfet3_01v8.sym} 1320 -400 0 1 {name=MPC2 model=pfet_01v8 W=200 L=0.5 nf=20 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1320 -400 0 1 {name=MPC2 model=pfet_01v8 W=312 L=0.6 nf=26 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -400 0 1 {name=l7 lab=bp2}
 N 1300 -370 1300 -340 {lab=outp}
-T {short L keeps the folding pole
-above 3x the gain-1 crossover} 1400 -445 0 0 0.25 0.25 {layer=8}
+T {L 0.6 um keeps the
+folding pole above 5x
+the gain-1 crossover,
+Vds,sat near 0.13 V at
+200 uA at slow_hot} 1400 -445 0 0 0.25 0.25 {layer=8}
 
 T {output, negative side} 100 -380 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 100 -340 0 1 {name=port6 lab=outn}
@@ -102,21 +106,21 @@ N 500 -205 500 -80 {lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -310 2 0 {name=CC2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N 560 -280 560 -80 {lab=avss}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 680 -280 0 0 {name=MNC1 model=nfet_01v8 W=120 L=1 nf=12 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 -280 0 0 {name=MNC1 model=nfet_01v8 W=240 L=1 nf=24 mult=1 body=avss spiceprefix=X}
 C {devices/iopin.sym} 660 -280 0 1 {name=port10 lab=bn1}
 N 700 -250 700 -220 {lab=sink1}
 N 700 -220 700 -190 {lab=sink1}
 C {devices/lab_wire.sym} 700 -220 0 0 {name=l10 lab=sink1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1320 -280 0 1 {name=MNC2 model=nfet_01v8 W=120 L=1 nf=12 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 -280 0 1 {name=MNC2 model=nfet_01v8 W=240 L=1 nf=24 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -280 0 1 {name=l11 lab=bn1}
 N 1300 -250 1300 -220 {lab=sink2}
 N 1300 -220 1300 -190 {lab=sink2}
 C {devices/lab_wire.sym} 1300 -220 0 0 {name=l12 lab=sink2}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=308 L=3 nf=22 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=220 L=3 nf=22 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 660 -160 0 0 {name=l13 lab=sinkg}
 N 700 -130 700 -80 {lab=avss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=308 L=3 nf=22 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=220 L=3 nf=22 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -160 0 1 {name=l14 lab=sinkg}
 N 1300 -130 1300 -80 {lab=avss}
 
@@ -137,16 +141,19 @@ weak inversion at gm/Id 21,
 MIN2 matched to MIN1} 880 -445 0 0 0.25 0.25 {layer=8}
 
 N 1000 -240 1000 -170 {lab=tail}
-C {sky130_fd_pr/nfet3_01v8.sym} 980 -140 0 0 {name=MT model=nfet_01v8 W=224 L=3 nf=16 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 980 -140 0 0 {name=MT model=nfet_01v8 W=160 L=3 nf=16 mult=1 body=avss spiceprefix=X}
 N 1000 -110 1000 -80 {lab=avss}
 C {devices/capa.sym} 1080 -210 0 0 {name=C3 value=20f}
 C {devices/lab_pin.sym} 1080 -180 0 0 {name=l16 lab=avss}
-T {MT copies the reference unit,
-L 3 um for flicker
+T {MT, 16 units of the line reference,
+160 uA, near 2 mS per input device
+in amplify at slow_hot
 C3 estimated wire load,
 tail routing} 960 -65 0 0 0.25 0.25 {layer=8}
-T {MNC1 and MNC2, Vds,sat under 0.155 V at 140 uA
-MK1 and MK2, L 3 um for flicker} 400 -65 0 0 0.25 0.25 {layer=8}
+T {MNC1 and MNC2, Vds,sat near 0.11 V at 220 uA
+at slow_hot, margin at the 0.41 V low output
+MK1 and MK2, 22 units of 10 um at L 3 um, the
+high Vds,sat lowers their gm and their noise} 440 -65 0 0 0.25 0.25 {layer=8}
 N 960 -140 920 -140 {lab=tailg}
 N 920 -140 920 60 {lab=tailg}
 
@@ -172,7 +179,7 @@ N 1640 -190 1640 -80 {lab=avss}
 C {devices/capa.sym} 1800 -310 0 0 {name=C4 value=40f}
 N 1800 -280 1800 -80 {lab=avss}
 T {CC, 1.5 pF at every gain, sets the gain-1 crossover
-CX, extra load at gains 1 and 2 narrows the noise bandwidth
+CX, 2 pF more at gains 1 and 2, narrows the noise bandwidth
 MCX grounds CX at gains 1 and 2, 0.1 ns with it
 C4 to C7, estimated wire loads, output routing and
 the CX bottom plate to substrate} 1240 -65 0 0 0.25 0.25 {layer=8}
@@ -188,20 +195,20 @@ N 920 60 1020 60 {lab=tailg}
 N 1020 60 1200 60 {lab=tailg}
 N 1200 60 1420 60 {lab=tailg}
 N 1420 60 1600 60 {lab=tailg}
-T {gain 1, lowers the tail
-for phase margin} 200 10 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 90 0 0 {name=KT1A model=cap_var_lvt W=4 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 90 0 0 {name=KT1B model=cap_var_lvt W=4 L=1 VM=1 spiceprefix=X}
-T {gain 2, raises the tail
-toward critical damping} 600 10 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 620 90 0 0 {name=KT2A model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 800 90 0 0 {name=KT2B model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
+T {gain 1, plates on ks1a and ks1b, the drivers
+that rise in amplify, so the tail rises as well} 200 10 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_var_lvt.sym} 220 90 0 0 {name=KT1A model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 90 0 0 {name=KT1B model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+T {gain 2, raises the tail, which stays in amplify
+under 1/1.2 of the source current at fast} 600 10 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_var_lvt.sym} 620 90 0 0 {name=KT2A model=cap_var_lvt W=20 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 800 90 0 0 {name=KT2B model=cap_var_lvt W=20 L=1 VM=1 spiceprefix=X}
 T {gain 4} 1000 30 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1020 90 0 0 {name=KT4A model=cap_var_lvt W=16 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1200 90 0 0 {name=KT4B model=cap_var_lvt W=16 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1020 90 0 0 {name=KT4A model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1200 90 0 0 {name=KT4B model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
 T {gain 8} 1400 30 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 90 0 0 {name=KT8A model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1600 90 0 0 {name=KT8B model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 90 0 0 {name=KT8A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1600 90 0 0 {name=KT8B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 110 0 0 {name=l19 lab=avss}
 C {devices/lab_pin.sym} 360 110 0 0 {name=l20 lab=avss}
 C {devices/lab_pin.sym} 580 110 0 0 {name=l21 lab=avss}
@@ -210,16 +217,16 @@ C {devices/lab_pin.sym} 980 110 0 0 {name=l23 lab=avss}
 C {devices/lab_pin.sym} 1160 110 0 0 {name=l24 lab=avss}
 C {devices/lab_pin.sym} 1380 110 0 0 {name=l25 lab=avss}
 C {devices/lab_pin.sym} 1560 110 0 0 {name=l26 lab=avss}
-N 220 120 220 160 {lab=kt1a}
-N 400 120 400 160 {lab=kt1b}
+N 220 120 220 160 {lab=ks1a}
+N 400 120 400 160 {lab=ks1b}
 N 620 120 620 160 {lab=kt2a}
 N 800 120 800 160 {lab=kt2b}
 N 1020 120 1020 160 {lab=kt4a}
 N 1200 120 1200 160 {lab=kt4b}
 N 1420 120 1420 160 {lab=kt8a}
 N 1600 120 1600 160 {lab=kt8b}
-C {devices/iopin.sym} 220 160 0 1 {name=port13 lab=kt1a}
-C {devices/iopin.sym} 400 160 0 1 {name=port14 lab=kt1b}
+C {devices/iopin.sym} 220 160 0 1 {name=port21 lab=ks1a}
+C {devices/iopin.sym} 400 160 0 1 {name=port22 lab=ks1b}
 C {devices/iopin.sym} 620 160 0 1 {name=port15 lab=kt2a}
 C {devices/iopin.sym} 800 160 0 1 {name=port16 lab=kt2b}
 C {devices/iopin.sym} 1020 160 0 1 {name=port17 lab=kt4a}
@@ -237,19 +244,19 @@ N 800 320 1020 320 {lab=sinkg}
 N 1020 320 1200 320 {lab=sinkg}
 N 1200 320 1420 320 {lab=sinkg}
 N 1420 320 1600 320 {lab=sinkg}
-T {gain 1, keeps the folding
-sources constant} 200 270 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 350 0 0 {name=KS1A model=cap_var_lvt W=4 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 350 0 0 {name=KS1B model=cap_var_lvt W=4 L=1 VM=1 spiceprefix=X}
+T {gain 1, plates on kt1a and kt1b, the drivers
+that fall in amplify, so the sinks are lowered} 200 270 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_var_lvt.sym} 220 350 0 0 {name=KS1A model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 350 0 0 {name=KS1B model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
 T {gain 2} 600 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 620 350 0 0 {name=KS2A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 800 350 0 0 {name=KS2B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 620 350 0 0 {name=KS2A model=cap_var_lvt W=15 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 800 350 0 0 {name=KS2B model=cap_var_lvt W=15 L=1 VM=1 spiceprefix=X}
 T {gain 4} 1000 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1020 350 0 0 {name=KS4A model=cap_var_lvt W=16 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1200 350 0 0 {name=KS4B model=cap_var_lvt W=16 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1020 350 0 0 {name=KS4A model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1200 350 0 0 {name=KS4B model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
 T {gain 8} 1400 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 350 0 0 {name=KS8A model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1600 350 0 0 {name=KS8B model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 350 0 0 {name=KS8A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1600 350 0 0 {name=KS8B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 370 0 0 {name=l27 lab=avss}
 C {devices/lab_pin.sym} 360 370 0 0 {name=l28 lab=avss}
 C {devices/lab_pin.sym} 580 370 0 0 {name=l29 lab=avss}
@@ -258,16 +265,16 @@ C {devices/lab_pin.sym} 980 370 0 0 {name=l31 lab=avss}
 C {devices/lab_pin.sym} 1160 370 0 0 {name=l32 lab=avss}
 C {devices/lab_pin.sym} 1380 370 0 0 {name=l33 lab=avss}
 C {devices/lab_pin.sym} 1560 370 0 0 {name=l34 lab=avss}
-N 220 380 220 420 {lab=ks1a}
-N 400 380 400 420 {lab=ks1b}
+N 220 380 220 420 {lab=kt1a}
+N 400 380 400 420 {lab=kt1b}
 N 620 380 620 420 {lab=ks2a}
 N 800 380 800 420 {lab=ks2b}
 N 1020 380 1020 420 {lab=ks4a}
 N 1200 380 1200 420 {lab=ks4b}
 N 1420 380 1420 420 {lab=ks8a}
 N 1600 380 1600 420 {lab=ks8b}
-C {devices/iopin.sym} 220 420 0 1 {name=port21 lab=ks1a}
-C {devices/iopin.sym} 400 420 0 1 {name=port22 lab=ks1b}
+C {devices/iopin.sym} 220 420 0 1 {name=port13 lab=kt1a}
+C {devices/iopin.sym} 400 420 0 1 {name=port14 lab=kt1b}
 C {devices/iopin.sym} 620 420 0 1 {name=port23 lab=ks2a}
 C {devices/iopin.sym} 800 420 0 1 {name=port24 lab=ks2b}
 C {devices/iopin.sym} 1020 420 0 1 {name=port25 lab=ks4a}

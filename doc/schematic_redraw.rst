@@ -144,10 +144,11 @@ switches and cap_array.
 2.3 bias_gen
 ------------
 
-The bias_gen schematic was drawn from the deck with md5sum
-cec708cc49cfae16ba3f8e6504b34977, which holds the resized cascode bias
-(MPRC, MPB, MPNC, MNB, MPLC, MNLC and MNL). The results with the kit
-setup and with the strict setup are given below.
+The bias_gen schematic carries the final sizes of the deck with md5sum
+4e83df58f3b5e184189c2353ba12668f. The cascodes MPRC, MPNC and MPLC are
+at L 0.6 um, and the weak diodes MPB and MNB and the line cascode MNLC
+are resized. Both sides match with no property errors. The results with
+the kit setup and with the strict setup are given below.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +176,15 @@ setup and with the strict setup are given below.
 2.4 ota_core
 ------------
 
-The ota_core schematic was drawn from the deck with md5sum
-b785310cafe2fd4cd513b4222316c6d3, which holds the resized tail, folding
-sources, cascodes, sinks, CX capacitors and gain-2 kick halves. The
-netgen result is given below.
+The ota_core schematic carries the final sizes of the deck with md5sum
+19186c2c3be4f4465a4501524f4bc354. The tail, the PMOS and NMOS
+cascodes, the sinks and every kick varactor are resized. The gain-1
+halves are cross-wired, with XKT1A and XKT1B on the plates ks1a and
+ks1b and XKS1A and XKS1B on kt1a and kt1b, so gain 1 raises the tail
+as the other gains do. Because kt1a and ks1a are pins, netgen matches
+them by name. A copy of the netlist with these plates uncrossed fails
+pin matching. Both sides match with no property errors, as given
+below.
 
 .. list-table::
    :header-rows: 1
