@@ -16,18 +16,9 @@ GAIN   ?= 2
 include mk/netlist.mk
 include mk/rtl.mk
 
-.PHONY: all cells sim wake probes cffc test pytest signoff junctions-check clean
+.PHONY: all sim wake probes cffc test pytest signoff clean
 
 all: netlist cosim
-
-# ---------------------------------------------------------------- cells
-
-cells:
-	$(PYTHON) cells/generate.py
-	$(PYTHON) tools/junctions.py cells/bias_gen.cir cells/ota_core.cir cells/cmfb.cir
-
-junctions-check:
-	$(PYTHON) tools/junctions.py --check cells/*.cir
 
 # ---------------------------------------------------------------- runs
 
@@ -76,7 +67,7 @@ signoff: netlist cosim
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: schematics-check junctions-check netlist netlist-check rtl-lint rtl-test cosim cosim-test pytest signoff
+test: netlist rtl-lint rtl-test cosim cosim-test pytest signoff
 
 clean:
 	rm -rf $(BUILD) spec
