@@ -16,7 +16,7 @@ GAIN   ?= 2
 include mk/netlist.mk
 include mk/rtl.mk
 
-.PHONY: all sim wake probes cffc test pytest signoff clean
+.PHONY: all sim wake probes cffc crossings test pytest signoff clean
 
 all: netlist cosim
 
@@ -54,6 +54,25 @@ probes: netlist cosim
 # the kick against static kick plates, at every gain; reported
 cffc: netlist
 	$(call sim_bench,cffc,--at vdd=$(VDD) --at temp=$(TEMP) --at gain=1$(comma)2$(comma)4$(comma)8)
+
+# Each block's shortest bench at the points between the locked corners,
+# outside CI; the row verdicts land in build/crossings/summary.txt.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS := tt_1v62_85,ss_1v62_27,ss_1v62_85_low,ff_1v62_85,ff_1v62_m20,ff_1v98_m20
+crossings: netlist cosim
+	@mkdir -p $(BUILD)/crossings
+	@status=0; \
+	signoff sim $(CROSSINGS) settle ota_dc stability wake line_tau --corner $(CROSSING_CORNERS) \
+	  --samples 0 --out $(BUILD)/crossings/corners | tee $(BUILD)/crossings/corners.log || status=1; \
+	signoff sim $(CROSSINGS) noise --corner ss_1v62_85_low,tt_1v62_85 --at gain=2 \
+	  --out $(BUILD)/crossings/noise | tee $(BUILD)/crossings/noise.log || status=1; \
+	signoff sim $(CROSSINGS) settle_cm --corner slow,slow_hot --at gain=1,2 --at vin_cm=-0.1,0.1 \
+	  --out $(BUILD)/crossings/input_cm | tee $(BUILD)/crossings/input_cm.log || status=1; \
+	cat $(BUILD)/crossings/*.log > $(BUILD)/crossings/summary.txt; \
+	for log in $(BUILD)/crossings/*/spec/*/*/run.log; do \
+	  echo "== $$log"; grep -E '^[a-z_0-9]+ = ' $$log; \
+	done > $(BUILD)/crossings/figures.txt; \
+	exit $$status
 
 # ---------------------------------------------------------------- tests
 

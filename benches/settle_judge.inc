@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 .control
 save v(outp) v(outn) v(xdut.tailg) v(xdut.sinkg) v(avdd)
-+ v(xdut.xota.fold2) v(xdut.xota.sink1)
++ v(xdut.xota.fold2) v(xdut.xota.sink1) v(xdut.xota.tail)
 tran 0.5n 2800n uic
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
@@ -25,17 +25,19 @@ meas tran sink_amp find v(xdut.sinkg) at=$&t_line_amp
 meas tran sink_smp find v(xdut.sinkg) at=$&t_line_smp
 meas tran tail_early find v(xdut.tailg) at=1170n
 
-* output stack at 80 ns: outp is high, so its PMOS side is tight, and
-* outn is low, so its NMOS side is tight
+* output stack and tail at 80 ns: outp is high, so its PMOS side is
+* tight, and outn is low, so its NMOS side is tight
 meas tran vdd80 find v(avdd) at=$&t_judge
 meas tran fold80 find v(xdut.xota.fold2) at=$&t_judge
 meas tran outp80 find v(outp) at=$&t_judge
 meas tran outn80 find v(outn) at=$&t_judge
 meas tran sink80 find v(xdut.xota.sink1) at=$&t_judge
+meas tran tail80 find v(xdut.xota.tail) at=$&t_judge
 let vds_source_mv = 1000 * (vdd80 - fold80)
 let vds_pcascode_mv = 1000 * (fold80 - outp80)
 let vds_ncascode_mv = 1000 * (outn80 - sink80)
 let vds_sink_mv = 1000 * sink80
+let vds_tail_mv = 1000 * tail80
 
 let err_pct = 100 * abs(v80 - vfinal) / abs(vfinal)
 let kick_tail_mv = 1000 * (tail_amp - tail_smp)
@@ -51,6 +53,7 @@ echo "vds_source_mv = $&vds_source_mv"
 echo "vds_pcascode_mv = $&vds_pcascode_mv"
 echo "vds_ncascode_mv = $&vds_ncascode_mv"
 echo "vds_sink_mv = $&vds_sink_mv"
+echo "vds_tail_mv = $&vds_tail_mv"
 * CPU time of this run, read by tools/results_table.py
 rusage time
 .endc

@@ -11,6 +11,7 @@ save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_
 + @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xota.xms2a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xota.xmnc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xota.xmk1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 
 .include $ROOT/benches/settle_judge.inc
@@ -25,15 +26,17 @@ let win2_to = t_judge
 .include $ROOT/benches/cascode_probes.inc
 
 .control
-* Vds,sat of the tight stack devices at t_judge (BSIM4 vdsat, magnitude)
+* Vds,sat of the tight stack devices and the tail at t_judge (BSIM4 vdsat, magnitude)
 meas tran vdsat_source find @m.xdut.xota.xms2a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge
 meas tran vdsat_pcascode find @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge
 meas tran vdsat_ncascode find @m.xdut.xota.xmnc1.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_judge
 meas tran vdsat_sink find @m.xdut.xota.xmk1.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_judge
+meas tran vdsat_tail find @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_judge
 let margin_source_mv = vds_source_mv - 1000 * abs(vdsat_source)
 let margin_pcascode_mv = vds_pcascode_mv - 1000 * abs(vdsat_pcascode)
 let margin_ncascode_mv = vds_ncascode_mv - 1000 * abs(vdsat_ncascode)
 let margin_sink_mv = vds_sink_mv - 1000 * abs(vdsat_sink)
+let margin_tail_mv = vds_tail_mv - 1000 * abs(vdsat_tail)
 let vdsat_source_mv = 1000 * abs(vdsat_source)
 let vdsat_pcascode_mv = 1000 * abs(vdsat_pcascode)
 let vdsat_ncascode_mv = 1000 * abs(vdsat_ncascode)
@@ -46,5 +49,6 @@ echo "margin_source_mv = $&margin_source_mv"
 echo "margin_pcascode_mv = $&margin_pcascode_mv"
 echo "margin_ncascode_mv = $&margin_ncascode_mv"
 echo "margin_sink_mv = $&margin_sink_mv"
+echo "margin_tail_mv = $&margin_tail_mv"
 .endc
 .end

@@ -57,12 +57,12 @@ T {estimated wire load,
 reference routing} 410 -185 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet3_01v8.sym} 560 -200 0 0 {name=MN1 model=nfet_01v8 W=112 L=3 nf=8 mult=1 body=avss spiceprefix=X}
 N 580 -170 580 -120 {lab=avss}
-C {sky130_fd_pr/nfet3_01v8.sym} 760 -200 0 0 {name=MN2 model=nfet_01v8 W=14 L=3 nf=1 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 760 -200 0 0 {name=MN2 model=nfet_01v8 W=28 L=3 nf=2 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l6 lab=nd}
 N 780 -170 780 -120 {lab=avss}
-T {MR, the unit of the tail and sinks, needs only iref, so the bias always starts
-MN1, 80 uA into the PMOS reference, so bp1 and vctl (38 pF) are within 0.1 mV when byp opens
-MN2, 10 uA into the bp2 diode} 240 -60 0 0 0.25 0.25 {layer=8}
+T {MR, the NMOS reference, needs only iref, so the bias always starts
+MN1, 80 uA into the PMOS reference, so bp1 and vctl (55 pF) are within 0.4 mV when byp opens
+MN2, 20 uA into the bp2 diode, which settles the cascode gates (4 pF) before ready} 240 -60 0 0 0.25 0.25 {layer=8}
 
 T {PMOS reference} 440 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 560 -460 0 0 {name=MPR model=pfet_01v8 W=320 L=3 nf=16 mult=1 body=avdd spiceprefix=X}
@@ -81,7 +81,7 @@ MPRC, the density of
 the PMOS cascodes} 240 10 0 0 0.25 0.25 {layer=8}
 
 T {cascode gate references} 740 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 760 -460 0 0 {name=MPB model=pfet_01v8 W=5.2 L=2 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 760 -460 0 0 {name=MPB model=pfet_01v8 W=10.4 L=2 nf=2 mult=1 body=avdd spiceprefix=X}
 N 780 -560 780 -490 {lab=avdd}
 N 740 -460 740 -415 {lab=bp2}
 N 740 -415 780 -415 {lab=bp2}
@@ -90,24 +90,24 @@ N 780 -415 780 -300 {lab=bp2}
 N 780 -300 780 -230 {lab=bp2}
 C {devices/lab_wire.sym} 780 -280 0 0 {name=l11 lab=bp2}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -460 0 0 {name=MPN model=pfet_01v8 W=120 L=3 nf=6 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -460 0 0 {name=MPN model=pfet_01v8 W=360 L=3 nf=18 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 940 -460 0 0 {name=l12 lab=bp1}
 N 980 -560 980 -490 {lab=avdd}
 N 980 -430 980 -390 {lab=nb}
 C {devices/lab_wire.sym} 980 -410 0 0 {name=l13 lab=nb}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -360 0 0 {name=MPNC model=pfet_01v8 W=44 L=0.6 nf=4 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -360 0 0 {name=MPNC model=pfet_01v8 W=132 L=0.6 nf=12 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 940 -360 0 0 {name=l14 lab=bp2}
 N 980 -330 980 -300 {lab=bn1}
 N 980 -300 980 -245 {lab=bn1}
 N 980 -245 980 -230 {lab=bn1}
 C {devices/lab_wire.sym} 980 -280 0 0 {name=l15 lab=bn1}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 -200 0 0 {name=MNB model=nfet_01v8 W=6.5 L=4 nf=1 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -200 0 0 {name=MNB model=nfet_01v8 W=19.5 L=4 nf=3 mult=1 body=avss spiceprefix=X}
 N 940 -200 940 -245 {lab=bn1}
 N 940 -245 980 -245 {lab=bn1}
 N 980 -170 980 -120 {lab=avss}
 T {MPB and MNB, weak diodes for the DC gain, the sources
 90 mV and the sinks 95 mV above Vds,sat at slow_hot
-MPN, 30 uA brings bn1 up with bp1, so the sinks
+MPN, 90 uA brings bn1 (5 pF of cascode gates) up with bp1, so the sinks
 can take the current of the sources in hold
 MPNC, cascode of the bn1 branch at the density
 of the PMOS cascodes} 700 10 0 0 0.25 0.25 {layer=8}

@@ -184,8 +184,8 @@ T {estimated wire load,
 routing to the sources} 1030 110 0 0 0.25 0.25 {layer=8}
 
 T {hold preset} 1320 -660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1320 -500 0 1 {name=M19 model=nfet_01v8_lvt W=2 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1480 -500 2 1 {name=M20 model=pfet_01v8_lvt W=4 L=0.35 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1320 -500 0 1 {name=M19 model=nfet_01v8_lvt W=8 L=0.15 nf=2 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1480 -500 2 1 {name=M20 model=pfet_01v8_lvt W=16 L=0.35 nf=2 mult=1 body=avdd spiceprefix=X}
 N 1300 -530 1400 -530 {lab=outp}
 N 1400 -530 1500 -530 {lab=outp}
 N 1300 -470 1400 -470 {lab=vcm}
@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 1400 130 0 0 {name=l34 lab=bp1}
 T {vctl to its nominal
 level while held} 1420 140 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1320 500 2 0 {name=M21 model=nfet_01v8_lvt W=2 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1480 500 0 0 {name=M22 model=pfet_01v8_lvt W=4 L=0.35 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1320 500 2 0 {name=M21 model=nfet_01v8_lvt W=8 L=0.15 nf=2 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1480 500 0 0 {name=M22 model=pfet_01v8_lvt W=16 L=0.35 nf=2 mult=1 body=avdd spiceprefix=X}
 N 1300 470 1400 470 {lab=vcm}
 N 1400 470 1500 470 {lab=vcm}
 N 1300 530 1400 530 {lab=outn}

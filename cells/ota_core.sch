@@ -29,7 +29,7 @@ N 1640 -80 1800 -80 {lab=avss}
 
 T {folding sources} 100 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 440 -520 0 0 {name=MS1B model=pfet_01v8 W=160 L=3 nf=8 mult=1 body=avdd spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 -520 0 0 {name=MS1A model=pfet_01v8 W=1040 L=3 nf=52 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 -520 0 0 {name=MS1A model=pfet_01v8 W=1080 L=3 nf=54 mult=1 body=avdd spiceprefix=X}
 N 460 -600 460 -550 {lab=avdd}
 N 700 -600 700 -550 {lab=avdd}
 C {devices/iopin.sym} 420 -520 0 1 {name=port8 lab=vctl}
@@ -37,11 +37,11 @@ C {devices/lab_pin.sym} 660 -520 0 0 {name=l1 lab=bp1}
 T {CMFB share, 4 units matched
 to bp1, so hold leaves
 no imbalance} 300 -660 0 0 0.25 0.25 {layer=8}
-T {fixed share, 26 units, 300 uA with MS1B,
+T {fixed share, 27 units, 310 uA with MS1B,
 1.2 times the largest amplify tail
 (fast corner, gains 2 and 8)} 600 -660 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 1320 -520 0 1 {name=MS2A model=pfet_01v8 W=1040 L=3 nf=52 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1320 -520 0 1 {name=MS2A model=pfet_01v8 W=1080 L=3 nf=54 mult=1 body=avdd spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1560 -520 0 1 {name=MS2B model=pfet_01v8 W=160 L=3 nf=8 mult=1 body=avdd spiceprefix=X}
 N 1300 -600 1300 -550 {lab=avdd}
 N 1540 -600 1540 -550 {lab=avdd}
@@ -117,10 +117,10 @@ N 1300 -250 1300 -220 {lab=sink2}
 N 1300 -220 1300 -190 {lab=sink2}
 C {devices/lab_wire.sym} 1300 -220 0 0 {name=l12 lab=sink2}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=220 L=3 nf=22 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=235 L=3 nf=23 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 660 -160 0 0 {name=l13 lab=sinkg}
 N 700 -130 700 -80 {lab=avss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=220 L=3 nf=22 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=235 L=3 nf=23 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -160 0 1 {name=l14 lab=sinkg}
 N 1300 -130 1300 -80 {lab=avss}
 
@@ -152,8 +152,9 @@ C3 estimated wire load,
 tail routing} 960 -65 0 0 0.25 0.25 {layer=8}
 T {MNC1 and MNC2, Vds,sat near 0.11 V at 220 uA
 at slow_hot, margin at the 0.41 V low output
-MK1 and MK2, 22 units of 10 um at L 3 um, the
-high Vds,sat lowers their gm and their noise} 440 -65 0 0 0.25 0.25 {layer=8}
+MK1 and MK2, 23.5 units of 10 um at L 3 um, the
+high Vds,sat lowers their gm and their noise;
+the half unit balances the sources in hold} 440 -65 0 0 0.25 0.25 {layer=8}
 N 960 -140 920 -140 {lab=tailg}
 N 920 -140 920 60 {lab=tailg}
 
