@@ -155,9 +155,9 @@ at slow 85 C, each with the settle bench at every corner:
      - 115.9 / 124.2
      - kept: settling 0.008%, 0.025% and 0.0065% at typical, slow and fast
 
-The kept design meets the typical row and misses the slow 85 C row by
-4 uV. The next step is to lower n_f with source degeneration of the
-sinks, where the NMOS side has about 100 mV of headroom at slow.
+The kept design met the typical row and missed the slow 85 C row by
+4 uV. Section 17 gives the fourth attempt, which solves noise, settling
+and headroom at slow_hot in one budget and meets the row.
 
 14 Benches held for fewer cycles than the sequencer
 =====================================================
@@ -201,4 +201,108 @@ slow bp1 is still 0.4 mV off when byp opens, and the tail line shows a
 second, slower component of about 0.75 mV. Under mismatch the a and b
 halves of a kick capacitor differ, so the line opens off its periodic
 level by a share of the half kick. The check stays on the pending list.
+
+17 Slow and warm: settling, headroom and noise (attempt 4)
+===========================================================
+
+At ss, 1.62 V and 85 C (the slow_hot corner) the first whole stage
+settled to 0.19% at 80 ns. The weak-inversion pair's gm falls as 1/T from
+the fixed reference, and at the 0.41 V low output the NMOS cascode had
+Vds 122 mV against Vds,sat 166 mV, while the sink kept 288 mV against
+146 mV. Noise at the same corner was 124.4 uV.
+
+The budget was written at slow_hot before sizes changed. The load seen
+by the OTA at gain 2 is the 1 pF ADC load, the output capacitors
+(1.5 pF fixed and the switched capacitor), about 0.3 pF of CMFB and the
+feedback network (about 0.6 pF), with the MIMs 10% high. Each
+output-stack device gets Vds,sat of at most 0.17 V, and the 0.41 V
+low output leaves about 0.13 V of margin for the two devices of a side
+together. OTA noise may take about 96 uV beside 72.6 uV of kT/C.
+
+The changes of attempt 4 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Tail, 10 um units of the line reference
+     - 100 uA
+     - 160 uA
+   * - Folding sources per side
+     - 190 uA
+     - 310 uA, 1.2 times the largest amplify tail (fast, gain 2)
+   * - Sinks per side
+     - 140 uA, Vds,sat 0.146 V
+     - 235 uA at a lower width per unit, Vds,sat 0.17 V at slow_hot
+   * - PMOS cascodes
+     - 120/0.5 um
+     - 312/0.6 um
+   * - NMOS cascodes
+     - 60/1 um
+     - 240/1 um
+   * - Switched output capacitor (gains 1 and 2)
+     - 1 pF
+     - 2 pF
+   * - Gain-1 kick
+     - lowers the tail
+     - raises the tail (section 20)
+
+At slow_hot, gain 2, the settle bench now gives 0.033% and the noise
+bench 117.5 uV (kT/C 72.8 uV, OTA 92.8 uV). The higher Vds,sat of the
+sinks lowers their gm per current, and the second picofarad narrows
+the noise bandwidth. The pair's gm in the amplify-phase operating point
+of the ota_dc bench is 1.56 mS per device at slow_hot, below the 2 mS of
+the review's estimate, and the settle row still holds with the
+measured kick. The active current rises from 0.645 to about 0.9 mA.
+The figures are from ``signoff sim`` runs of the settle, noise and
+ota_dc benches at slow_hot on the schematic netlists of this commit.
+
+18 DC gain lost at Vds,sat + 45 mV
+===================================
+
+The first re-balance put the sources and sinks 45 mV above Vds,sat at
+slow_hot, as the plan asked. Settling at slow_hot improved to 0.004%,
+but the OTA gain fell to 59.5 dB at slow and 62 dB at typical. An
+operating-point run showed a source gds of 112 uS and a sink gds of
+120 uS at 260 and 210 uA, so the output resistance of each side was
+set by devices at the edge of saturation. The weak diodes that set bp2
+and bn1 now give the sources and sinks about 90 mV above Vds,sat at
+slow_hot, the cascodes are wider so that they keep about 35 mV at the
+0.41 V and 1.21 V outputs, and the PMOS cascodes are 0.6 um long. The
+gain is 67.4 dB at slow_hot and 69.3 dB at typical, and settling at
+slow_hot is 0.033%. Gain and settling at slow_hot now share the 0.13 V
+of margin, and neither has much left.
+
+19 First sample after wake pulled by the hold
+==============================================
+
+With the new currents the first sample after ready at slow was 0.05 to
+0.3% off, while the settle bench at the same corner gave 0.001%. Node
+prints every 50 ns showed the cause. While hold ties the outputs to
+vcmi, any imbalance between the sources and the sinks plus the tail
+flows into the divider tap, whose Thevenin resistance is 7.5 kOhm.
+vcmi sat at 1.2 to 1.5 V instead of 0.81 V when hold fell, and the
+output common mode was still 150 mV high in the first amplify phase,
+which put the PMOS cascodes into triode. The sinks carried about 4%
+less than their share in hold at slow and about 4% more at slow_hot.
+The sinks are now 23.5 units, which balances hold at both slow
+corners, and the bp2 and bn1 branches carry 20 and 90 uA so the cascode
+gates settle first. The wake error is 0.034% at slow and 0.020% at
+slow_hot. The hold preset still depends on the ratio of three mirrors,
+so the mismatch samples and the crossings must show it.
+
+20 Gain 1 slower with the kick than without
+============================================
+
+At typical the stage at gain 1 settled in 59.6 ns with the kick and in
+55.1 ns with static kick plates, because the gain-1 kick lowered the
+tail for phase margin. The phase margin at gain 1 is 75 degrees or
+more, so the kick now raises the tail at gain 1 as at the other gains.
+The gain-1 varactors are cross-wired inside ota_core: the tail line's
+halves take their plates from the gain-1 drivers that rise in amplify,
+and the sink line's from those that fall. ``make cffc`` at typical then
+gives 39.3 ns with the kick against 43.5 ns without, and the phase
+margin at slow is 77 degrees.
 

@@ -64,7 +64,8 @@ def cpu_times(folder):
 def section(table, times, run_name):
     lines = [START, "",
              f"The table below is the specification's rows as judged by `{run_name}`. "
-             "Every figure comes from the schematic netlists (nothing is drawn yet), "
+             "The status of each row says whether its figures come from the schematic netlists "
+             "or from the extracted OTA core with the other cells as schematics, "
              "and the corner named is where the worst value was found.", ""]
     lines += table
     lines += ["", "The CPU time of each bench, from the same run, is given in the next table "
