@@ -14,8 +14,9 @@ GAIN   ?= 2
 
 include mk/netlist.mk
 include mk/rtl.mk
+include mk/layout.mk
 
-.PHONY: all cells sim wake cffc test pytest signoff junctions-check clean
+.PHONY: all cells sim wake cffc test pytest signoff junctions-check clean layout layout-gds layout-schematic layout-png
 
 all: netlist cosim
 

@@ -1,0 +1,523 @@
+# ------------------------------------------------------------------
+# ota_core.tcl  folded-cascode OTA core placed and wired
+# ------------------------------------------------------------------
+
+# ---------------------------------------------------------------- sizes
+# Transistor groups: fingers per device, finger width and length in um,
+# fingers per placed unit. Varactors and MIMs: W and L in um.
+
+set groups {
+    pair       {nfet_01v8  16  10.0  0.5   2}
+    tail       {nfet_01v8  10  14.0  3.0   2}
+    source_a   {pfet_01v8  30  20.0  3.0   2}
+    source_b   {pfet_01v8   8  20.0  3.0   2}
+    pcascode   {pfet_01v8  12  10.0  0.5   2}
+    ncascode   {nfet_01v8   6  10.0  1.0   2}
+    sink       {nfet_01v8  14  14.0  3.0   2}
+    switch     {nfet_01v8   2   5.0  0.15  1}
+}
+
+set kicks {
+    t1  {4   1}
+    t2  {16  1}
+    t4  {16  1}
+    t8  {24  1}
+    s1  {4   1}
+    s2  {12  1}
+    s4  {16  1}
+    s8  {24  1}
+}
+
+set mims {
+    cc  {27  27}
+    cx  {22  22}
+}
+
+# ---------------------------------------------------------------- devices
+# Every row names its devices as gate, source and drain nets; a dummy
+# unit ties all three to the row's supply.
+
+set devices {
+    XMIN1  {pair      inp    tail   fold1}
+    XMIN2  {pair      inn    tail   fold2}
+    XMT    {tail      tailg  avss   tail}
+    XMS1A  {source_a  bp1    avdd   fold1}
+    XMS2A  {source_a  bp1    avdd   fold2}
+    XMS1B  {source_b  vctl   avdd   fold1}
+    XMS2B  {source_b  vctl   avdd   fold2}
+    XMPC1  {pcascode  bp2    fold1  outn}
+    XMPC2  {pcascode  bp2    fold2  outp}
+    XMNC1  {ncascode  bn1    sink1  outn}
+    XMNC2  {ncascode  bn1    sink2  outp}
+    XMK1   {sink      sinkg  avss   sink1}
+    XMK2   {sink      sinkg  avss   sink2}
+    XMCX1  {switch    cx     avss   cxp}
+    XMCX2  {switch    cx     avss   cxn}
+}
+
+# ---------------------------------------------------------------- spines
+# Vertical metal3 nets on each side, listed from the rows outward. The
+# last three on each side reach the MIM row in this order.
+
+set spines_left  {inp bp1 bp2 bn1 cx tailg tail sink1 fold1 avdd cxn avss outn}
+set spines_right {inn vctl sinkg sink2 fold2 avdd cxp avss outp}
+
+set ports {avdd avss inp inn outp outn bp1 vctl bp2 bn1 tailg sinkg
+           kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b
+           ks1a ks1b ks2a ks2b ks4a ks4b ks8a ks8b cx}
+set probes {fold1 fold2 sink1 sink2 tail}
+
+# ---------------------------------------------------------------- drawing helpers
+# Coordinates are in internal units of 5 nm.
+
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+    rect m2 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 38}] [expr {$y - 28}] [expr {$x + 38}] [expr {$y + 28}]
+    rect m3 [expr {$x - 33}] [expr {$y - 38}] [expr {$x + 33}] [expr {$y + 38}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+proc via3 {x y} {
+    box values [expr {$x - 32}]i [expr {$y - 32}]i [expr {$x + 32}]i [expr {$y + 32}]i
+    sky130::via3_draw
+}
+
+proc pin {net layer x y {port 0}} {
+    box values [expr {$x - 20}]i [expr {$y - 20}]i [expr {$x + 20}]i [expr {$y + 20}]i
+    label $net c $layer
+    if {$port} {
+        port make
+    }
+}
+
+proc select_bbox {layer} {
+    box values -1000000i -1000000i 1000000i 1000000i
+    select clear
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+# ---------------------------------------------------------------- units
+# One kit cell per size, measured once: contact columns, gate pads and
+# the outline, all relative to the cell origin.
+
+array set unit_cache {}
+
+proc unit {kind w l nf} {
+    global unit_cache
+    set key "$kind $w $l $nf"
+    if {[info exists unit_cache($key)]} {
+        return $unit_cache($key)
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+        w $w l $l nf $nf m 1 guard 0 topc 1 botc 1]
+    load $name
+    select top cell
+    set outline [box values]
+    switch $kind {
+        pfet_01v8     { set contact pdc }
+        cap_var_lvt   { set contact nsc }
+        default       { set contact ndc }
+    }
+    lassign [select_bbox $contact] cx1 cy1 cx2 cy2
+    lassign [select_bbox pc] px1 py1 px2 py2
+    set poly [select_bbox poly]
+    set well [select_bbox nwell]
+    load ota_core
+
+    set step [expr {($cx2 - $cx1 - 34) / $nf}]
+    set columns {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend columns [expr {$cx1 + 17 + $j * $step}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {($cx1 + 17 + $k * $step + $cx1 + 17 + ($k + 1) * $step) / 2}]
+    }
+    set unit_cache($key) [dict create name $name outline $outline \
+        columns $columns gates $gates ybot $cy1 ytop $cy2 poly $poly well $well \
+        pad_top [expr {$py2 - 17}] pad_bot [expr {$py1 + 17}]]
+    return $unit_cache($key)
+}
+
+proc place {name x y} {
+    box values ${x}i ${y}i ${x}i ${y}i
+    getcell $name child 0 0 parent ${x}i ${y}i
+}
+
+# ---------------------------------------------------------------- sequences
+# ABBA interleaving of two matched devices, n units each, with the last
+# pair as AB when n is odd.
+
+proc abba {a b n} {
+    set sequence {}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {
+            lappend sequence $a
+        } else {
+            lappend sequence $b
+        }
+    }
+    return $sequence
+}
+
+proc units_of {device} {
+    global devices groups
+    set group [lindex [dict get $devices $device] 0]
+    lassign [dict get $groups $group] kind fingers width length per_unit
+    if {$fingers % $per_unit} {
+        error "$device: $fingers fingers do not split into units of $per_unit"
+    }
+    return [expr {$fingers / $per_unit}]
+}
+
+# ---------------------------------------------------------------- rows
+# A row of units on one axis inside a tap ring. Metal2 tracks run over
+# the diffusion for sources and drains, above the gate pads for gates,
+# and just inside the ring for the supply.
+
+set tracks {}
+set straps {}
+set rows_top 0
+set rows_half 0
+
+proc row {ybottom supply members} {
+    global devices groups tracks straps rows_top rows_half
+    set kick [string match kick* [lindex $members 0]]
+
+    # units and their nets
+    set specs {}
+    foreach member $members {
+        lassign $member what kind w l nf
+        if {$what eq "dummy"} {
+            lappend specs [list [unit $kind $w $l $nf] $supply $supply $supply 1]
+        } elseif {$kick} {
+            lappend specs [list [unit $kind $w $l $nf] [lindex $member 5] [lindex $member 6] [lindex $member 6] 0]
+        } else {
+            lassign [dict get $devices $what] group gate source drain
+            lassign [dict get $groups $group] kind fingers w l nf
+            lappend specs [list [unit $kind $w $l $nf] $gate $source $drain 0]
+        }
+    }
+
+    # placement with the top gate pads in line
+    set gap [expr {$kick ? 280 : 80}]
+    set width [expr {-$gap}]
+    set span 0
+    foreach spec $specs {
+        set cell [lindex $spec 0]
+        lassign [dict get $cell outline] x1 y1 x2 y2
+        incr width [expr {$x2 - $x1 + $gap}]
+        set span [expr {max($span, [dict get $cell pad_top] - [dict get $cell pad_bot])}]
+    }
+    set left [expr {-$width / 2}]
+    set right [expr {$left + $width}]
+    set pad_y [expr {$ybottom + 180 + $span}]
+    set x $left
+    set placed {}
+    foreach spec $specs {
+        set cell [lindex $spec 0]
+        lassign [dict get $cell outline] x1 y1 x2 y2
+        set cx [expr {$x - $x1}]
+        set cy [expr {$pad_y - [dict get $cell pad_top]}]
+        place [dict get $cell name] $cx $cy
+        lappend placed [list $cx $cy {*}$spec]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+
+    # source and drain tracks spread over the diffusion
+    set track_y {}
+    if {!$kick} {
+        set nets {}
+        set low -1000000
+        set high 1000000
+        foreach item $placed {
+            lassign $item cx cy cell gate source drain dummy
+            foreach net [list $drain $source] {
+                if {$net ni $nets} { lappend nets $net }
+            }
+            set low [expr {max($low, $cy + [dict get $cell ybot])}]
+            set high [expr {min($high, $cy + [dict get $cell ytop])}]
+        }
+        set k 0
+        foreach net $nets {
+            incr k
+            dict set track_y $net [expr {$low + $k * ($high - $low) / ([llength $nets] + 1)}]
+        }
+    }
+
+    # gate tracks above the pads, then the supply
+    set k 0
+    foreach item $placed {
+        lassign $item cx cy cell gate source drain dummy
+        if {!$dummy && ![dict exists $track_y $gate]} {
+            dict set track_y $gate [expr {$pad_y + 140 + $k * 180}]
+            incr k
+        }
+    }
+    set supply_y [expr {$pad_y + 140 + $k * 180}]
+
+    # unit wiring
+    foreach item $placed {
+        lassign $item cx cy cell gate source drain dummy
+        set columns [dict get $cell columns]
+        set gates [dict get $cell gates]
+        set first [expr {$cx + [lindex $gates 0]}]
+        set last [expr {$cx + [lindex $gates end]}]
+        set pad_bot [expr {$cy + [dict get $cell pad_bot]}]
+        rect m1 [expr {min($first, $cx) - 40}] [expr {$pad_y - 23}] [expr {max($last, $cx) + 40}] [expr {$pad_y + 23}]
+        rect m1 [expr {min($first, $cx) - 40}] [expr {$pad_bot - 23}] [expr {max($last, $cx) + 40}] [expr {$pad_bot + 23}]
+        if {$dummy} {
+            rect m1 [expr {$cx + [lindex $columns 0] - 23}] [expr {$cy + [dict get $cell ytop] - 60}] \
+                [expr {$cx + [lindex $columns end] + 23}] [expr {$pad_y + 23}]
+        } else {
+            set gy [dict get $track_y $gate]
+            rect m1 [expr {$cx - 26}] [expr {$pad_y - 23}] [expr {$cx + 26}] [expr {$gy + 26}]
+            via1 $cx $gy
+        }
+        if {$kick} {
+            # The well is stretched over the gate contacts, which Magic's
+            # rules want covered by 0.15 um.
+            lassign [dict get $cell well] wx1 wy1 wx2 wy2
+            lassign [dict get $cell poly] qx1 qy1 qx2 qy2
+            rect nwell [expr {$cx + $wx1}] [expr {$cy + $qy1 - 40}] [expr {$cx + $wx2}] [expr {$cy + $qy2 + 40}]
+            via1 $cx $cy
+            lappend straps [list $drain $cx $cy]
+            continue
+        }
+        set j 0
+        foreach column $columns {
+            via1 [expr {$cx + $column}] [dict get $track_y [expr {$j % 2 ? $source : $drain}]]
+            incr j
+        }
+    }
+
+    # tap ring tied to the supply track
+    set ring_x1 [expr {$left - 200}]
+    set ring_x2 [expr {$right + 200}]
+    set ring_y1 $ybottom
+    set ring_y2 [expr {$supply_y + 180}]
+    if {$supply eq "avdd"} {
+        rect nwell [expr {$ring_x1 - 120}] [expr {$ring_y1 - 120}] [expr {$ring_x2 + 120}] [expr {$ring_y2 + 120}]
+        ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 nsd nsc
+    } else {
+        ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 psd psc
+    }
+    via1 $ring_x1 $supply_y
+    via1 $ring_x2 $supply_y
+
+    foreach {net y} [list {*}$track_y $supply $supply_y] {
+        lappend tracks [list $net $y [expr {$ring_x1 - 40}] [expr {$ring_x2 + 40}]]
+    }
+    set rows_top [expr {max($rows_top, $ring_y2)}]
+    set rows_half [expr {max($rows_half, $ring_x2 + 200)}]
+    return $ring_y2
+}
+
+# Tap ring on its centre line, contacts held back from the corners
+proc ring {x1 y1 x2 y2 diffusion contact} {
+    foreach side [list [list $x1 $y1 $x2 $y1 60 0] [list $x1 $y2 $x2 $y2 60 0] \
+                       [list $x1 $y1 $x1 $y2 0 60] [list $x2 $y1 $x2 $y2 0 60]] {
+        lassign $side a b c d inset_x inset_y
+        rect $diffusion [expr {$a - 41}] [expr {$b - 41}] [expr {$c + 41}] [expr {$d + 41}]
+        rect li [expr {$a - 17}] [expr {$b - 17}] [expr {$c + 17}] [expr {$d + 17}]
+        rect m1 [expr {$a - 23}] [expr {$b - 23}] [expr {$c + 23}] [expr {$d + 23}]
+        set inner [list [expr {$a - 17 + $inset_x}] [expr {$b - 17 + $inset_y}] \
+                        [expr {$c + 17 - $inset_x}] [expr {$d + 17 - $inset_y}]]
+        rect $contact {*}$inner
+        rect mcon {*}$inner
+    }
+}
+
+# ---------------------------------------------------------------- row contents
+
+proc members {sequence} {
+    global devices groups
+    set result {}
+    foreach device $sequence {
+        lassign [dict get $groups [lindex [dict get $devices $device] 0]] kind fingers w l nf
+        lappend result [list $device $kind $w $l $nf]
+    }
+    return $result
+}
+
+proc dummy {group} {
+    global groups
+    lassign [dict get $groups $group] kind fingers w l nf
+    return [list dummy $kind $w $l $nf]
+}
+
+proc with_dummies {group sequence} {
+    return [list [dummy $group] {*}[members $sequence] [dummy $group]]
+}
+
+# ---------------------------------------------------------------- floorplan
+load ota_core
+snap internal
+set spacing 600
+
+set kick_members {}
+foreach line {t s} gate {tailg sinkg} {
+    foreach weight {1 2 4 8} {
+        lassign [dict get $kicks $line$weight] w l
+        foreach half {a b} {
+            lappend kick_members [list kick cap_var_lvt $w $l 1 $gate k$line$weight$half]
+        }
+    }
+}
+set y [expr {[row 0 avss $kick_members] + $spacing}]
+
+foreach {group a b} {sink XMK1 XMK2  ncascode XMNC1 XMNC2  switch XMCX1 XMCX2} {
+    set y [expr {[row $y avss [with_dummies $group [abba $a $b [units_of $a]]]] + $spacing}]
+}
+set y [expr {[row $y avss [with_dummies tail [lrepeat [units_of XMT] XMT]]] + $spacing}]
+set y [expr {[row $y avss [with_dummies pair [abba XMIN1 XMIN2 [units_of XMIN1]]]] + 2 * $spacing}]
+set y [expr {[row $y avdd [with_dummies pcascode [abba XMPC1 XMPC2 [units_of XMPC1]]]] + $spacing}]
+
+# folding sources over two rows, each pair of sides interleaved
+set half_a [expr {[units_of XMS1A] / 2}]
+set half_b [expr {[units_of XMS1B] / 2}]
+set first  [list {*}[abba XMS1A XMS2A [expr {[units_of XMS1A] - $half_a}]] \
+                 {*}[abba XMS1B XMS2B [expr {[units_of XMS1B] - $half_b}]]]
+set second [list {*}[abba XMS1B XMS2B $half_b] {*}[abba XMS1A XMS2A $half_a]]
+foreach sequence [list $first $second] {
+    set y [expr {[row $y avdd [with_dummies source_a $sequence]] + $spacing}]
+}
+
+# ---------------------------------------------------------------- spines
+set spine_x {}
+set k 0
+foreach net $spines_right {
+    dict lappend spine_x $net [expr {$rows_half + 300 + $k * 240}]
+    incr k
+}
+set k 0
+foreach net $spines_left {
+    dict lappend spine_x $net [expr {-$rows_half - 300 - $k * 240}]
+    incr k
+}
+set block_left  [expr {-$rows_half - 300 - [llength $spines_left] * 240}]
+set block_right [expr {$rows_half + 300 + [llength $spines_right] * 240}]
+
+# the MIM row above the spines
+set mim_y [expr {$rows_top + 1000}]
+set via3_y [expr {$mim_y - 300}]
+set reach {}
+
+set span {}
+foreach {net y x1 x2} [concat {*}$tracks] {
+    if {![dict exists $spine_x $net]} {
+        error "no spine for $net"
+    }
+    foreach x [dict get $spine_x $net] {
+        set x1 [expr {min($x1, $x - 50)}]
+        set x2 [expr {max($x2, $x + 50)}]
+        via2 $x $y
+        if {[dict exists $span $x]} {
+            lassign [dict get $span $x] low high
+            dict set span $x [list [expr {min($low, $y)}] [expr {max($high, $y)}] $net]
+        } else {
+            dict set span $x [list $y $y $net]
+        }
+    }
+    rect m2 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+}
+
+foreach side {left right} {
+    set list [set spines_$side]
+    foreach net [lrange $list end-2 end] {
+        set x [lindex [dict get $spine_x $net] [expr {$side eq "left" ? "end" : 0}]]
+        lassign [dict get $span $x] low high
+        dict set span $x [list $low [expr {$net in {outp outn} ? $mim_y + 200 : $via3_y}] $net]
+    }
+}
+
+dict for {x extent} $span {
+    lassign $extent low high net
+    rect m3 [expr {$x - 50}] [expr {$low - 50}] [expr {$x + 50}] [expr {$high + 50}]
+}
+
+# ---------------------------------------------------------------- MIMs
+# The compensation capacitor sits over the outer spines, the switched
+# one beside it. Bottom plates join on metal3, top plates come down to
+# their spines on metal4.
+
+proc mim {w l} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    load $name
+    set plate [select_bbox m3]
+    set top [select_bbox mimcap]
+    load ota_core
+    return [list $name $plate $top]
+}
+
+lassign [dict get $mims cc] w l
+lassign [mim $w $l] cc_name cc_plate cc_top
+lassign [dict get $mims cx] w l
+lassign [mim $w $l] cx_name cx_plate cx_top
+
+foreach side {left right} sign {-1 1} outer_net {outn outp} switched {cxn cxp} {
+    set avss_x [lindex [dict get $spine_x avss] [expr {$side eq "left" ? "end" : 0}]]
+    set switched_x [dict get $spine_x $switched]
+    set cc_x [expr {$avss_x + $sign * 1000}]
+    set cc_y [expr {$mim_y - [lindex $cc_plate 1]}]
+    place $cc_name $cc_x $cc_y
+    set cc_inner [expr {$sign > 0 ? $cc_x + [lindex $cc_plate 0] : $cc_x + [lindex $cc_plate 2]}]
+    set cx_x [expr {$sign > 0 ? $cc_inner - 400 - [lindex $cx_plate 2] : $cc_inner + 400 - [lindex $cx_plate 0]}]
+    set cx_y [expr {$mim_y - [lindex $cx_plate 1]}]
+    place $cx_name $cx_x $cx_y
+
+    # bottom plates
+    set bar_y [expr {$mim_y + 1000}]
+    rect m3 [expr {min($cc_inner, $cc_inner - $sign * 400)}] [expr {$bar_y - 100}] \
+        [expr {max($cc_inner, $cc_inner - $sign * 400)}] [expr {$bar_y + 100}]
+
+    # top plates
+    via3 $avss_x $via3_y
+    rect m4 [expr {$avss_x - 60}] $via3_y [expr {$avss_x + 60}] [expr {$cc_y + [lindex $cc_top 1] + 200}]
+    set target [expr {$cx_x + ([lindex $cx_top 0] + [lindex $cx_top 2]) / 2}]
+    via3 $switched_x $via3_y
+    rect m4 [expr {min($switched_x, $target) - 60}] [expr {$via3_y - 60}] \
+        [expr {max($switched_x, $target) + 60}] [expr {$via3_y + 60}]
+    rect m4 [expr {$target - 60}] $via3_y [expr {$target + 60}] [expr {$cx_y + [lindex $cx_top 1] + 200}]
+}
+
+# ---------------------------------------------------------------- labels
+set block_bottom -1400
+foreach {net x y} [concat {*}$straps] {
+    rect m2 [expr {$x - 40}] $block_bottom [expr {$x + 40}] $y
+    pin $net m2 $x [expr {$block_bottom + 40}] 1
+}
+
+dict for {x extent} $span {
+    lassign $extent low high net
+    if {![info exists labelled($net)]} {
+        set labelled($net) 1
+        pin $net m3 $x [expr {$low - 20}] [expr {$net in $ports}]
+    }
+}
+foreach net [concat $ports $probes] {
+    if {![info exists labelled($net)] && ![string match k* $net]} {
+        error "$net has no label"
+    }
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+puts "ota_core: [expr {[lindex [box values] 2] - [lindex [box values] 0]}] x [expr {[lindex [box values] 3] - [lindex [box values] 1]}] internal units"
+gds write ota_core.gds
+quit -noprompt

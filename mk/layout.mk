@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------
+# layout.mk  drawn OTA core, its checks and its picture
+# ------------------------------------------------------------------
+
+LAYOUT_DIR    ?= $(BUILD)/layout
+LAYOUT_SCRIPT := $(ROOT)/layout/ota_core.tcl
+LAYOUT_GDS    := $(LAYOUT_DIR)/ota_core.gds
+LAYOUT_LVS    := $(LAYOUT_DIR)/ota_core_lvs.spice
+LAYOUT_PNG    := doc/ota_core_layout.png
+MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# ---------------------------------------------------------------- drawing
+
+# Magic stays at its prompt after a script error, so stdin is closed and
+# the GDS is checked for.
+layout-gds:
+	@test -n "$$PDK_ROOT" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $(LAYOUT_GDS)
+	@echo "magic  ota_core"
+	@cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(LAYOUT_SCRIPT) \
+	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $(LAYOUT_GDS) || { tail -n 20 $(LAYOUT_DIR)/magic.log; echo "layout: no $(LAYOUT_GDS)" >&2; exit 1; }
+	@grep -h "^ota_core:" $(LAYOUT_DIR)/magic.log
+
+# The drawn core replaces the estimated wire loads, so LVS reads the
+# schematic netlist without its plain capacitors.
+layout-schematic: netlist
+	@mkdir -p $(LAYOUT_DIR)
+	awk 'tolower(substr($$0, 1, 1)) != "c"' $(NETLIST_DIR)/ota_core.spice > $(LAYOUT_LVS)
+
+# ---------------------------------------------------------------- checks
+
+layout: layout-gds layout-schematic
+	signoff run -j 1 signoff/ota_core.toml
+
+# ---------------------------------------------------------------- picture
+
+layout-png: layout-gds
+	$(PYTHON_EXE) $(ROOT)/layout/ota_core_png.py $(LAYOUT_GDS) $(LAYOUT_PNG) 800
+
+# ---------------------------------------------------------------- sign-off
+
+# Both configurations read the drawn core.
+signoff: layout-gds layout-schematic
