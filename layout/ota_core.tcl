@@ -57,10 +57,10 @@ set devices {
 
 # ---------------------------------------------------------------- spines
 # Vertical metal3 nets on each side, listed from the rows outward. The
-# last three on each side reach the MIM row in this order.
+# outputs come first, so the MIM plates reach them on metal3.
 
-set spines_left  {inp bp1 bp2 bn1 cx tailg tail sink1 fold1 avdd cxn avss outn}
-set spines_right {inn vctl sinkg sink2 fold2 avdd cxp avss outp}
+set spines_left  {outn inp bp1 bp2 bn1 cx tailg tail sink1 fold1 avdd cxn avss}
+set spines_right {outp inn vctl sinkg sink2 fold2 avdd cxp avss}
 
 set ports {avdd avss inp inn outp outn bp1 vctl bp2 bn1 tailg sinkg
            kt1a kt1b kt2a kt2b kt4a kt4b kt8a kt8b
@@ -69,8 +69,6 @@ set probes {fold1 fold2 sink1 sink2 tail}
 
 # ---------------------------------------------------------------- drawing helpers
 # Coordinates are in internal units of 5 nm.
-
-proc i {um} { return [expr {int(round($um * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}i ${y1}i ${x2}i ${y2}i
@@ -156,7 +154,7 @@ proc unit {kind w l nf} {
 
 proc place {name x y} {
     box values ${x}i ${y}i ${x}i ${y}i
-    getcell $name child 0 0 parent ${x}i ${y}i
+    return [getcell $name child 0 0 parent ${x}i ${y}i]
 }
 
 # ---------------------------------------------------------------- sequences
@@ -410,13 +408,6 @@ foreach net $spines_left {
     dict lappend spine_x $net [expr {-$rows_half - 300 - $k * 240}]
     incr k
 }
-set block_left  [expr {-$rows_half - 300 - [llength $spines_left] * 240}]
-set block_right [expr {$rows_half + 300 + [llength $spines_right] * 240}]
-
-# the MIM row above the spines
-set mim_y [expr {$rows_top + 1000}]
-set via3_y [expr {$mim_y - 300}]
-set reach {}
 
 set span {}
 foreach {net y x1 x2} [concat {*}$tracks] {
@@ -437,24 +428,20 @@ foreach {net y x1 x2} [concat {*}$tracks] {
     rect m2 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
 }
 
-foreach side {left right} {
-    set list [set spines_$side]
-    foreach net [lrange $list end-2 end] {
-        set x [lindex [dict get $spine_x $net] [expr {$side eq "left" ? "end" : 0}]]
-        lassign [dict get $span $x] low high
-        dict set span $x [list $low [expr {$net in {outp outn} ? $mim_y + 200 : $via3_y}] $net]
-    }
-}
-
-dict for {x extent} $span {
-    lassign $extent low high net
-    rect m3 [expr {$x - 50}] [expr {$low - 50}] [expr {$x + 50}] [expr {$high + 50}]
+proc reach {x y} {
+    global span
+    lassign [dict get $span $x] low high net
+    dict set span $x [list [expr {min($low, $y)}] [expr {max($high, $y)}] $net]
 }
 
 # ---------------------------------------------------------------- MIMs
-# The compensation capacitor sits over the outer spines, the switched
-# one beside it. Bottom plates join on metal3, top plates come down to
-# their spines on metal4.
+# Each side's pair of MIMs sits over the top rows, the compensation
+# capacitor next to the output spine, and the pair mirrored so that
+# their bottom-plate straps face each other and join on metal4. The
+# output spine reaches its plate through metal3 as tall as the plate,
+# because Magic wants any other metal3 edge 1.34 um from the capacitor.
+# Top plates reach their spines on metal4, the switched one through a
+# corridor under the capacitors.
 
 proc mim {w l} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -465,35 +452,66 @@ proc mim {w l} {
     return [list $name $plate $top]
 }
 
+proc place_mim {name x y mirrored} {
+    set instance [place $name $x $y]
+    if {$mirrored} {
+        select cell $instance
+        sideways
+        select clear
+    }
+}
+
 lassign [dict get $mims cc] w l
 lassign [mim $w $l] cc_name cc_plate cc_top
 lassign [dict get $mims cx] w l
 lassign [mim $w $l] cx_name cx_plate cx_top
+lassign $cc_plate px1 py1 px2 py2
+set cc_half [expr {($px2 - $px1) / 2}]
+set cc_height [expr {$py2 - $py1}]
+set mim_y [expr {$rows_top - 200 - $cc_height}]
+lassign $cx_plate px1 py1 px2 py2
+set cx_half [expr {($px2 - $px1) / 2}]
+set corridor_y [expr {$mim_y - 300}]
 
-foreach side {left right} sign {-1 1} outer_net {outn outp} switched {cxn cxp} {
-    set avss_x [lindex [dict get $spine_x avss] [expr {$side eq "left" ? "end" : 0}]]
+foreach side {left right} sign {-1 1} output {outn outp} switched {cxn cxp} {
+    set pick [expr {$side eq "left" ? "end" : 0}]
+    set output_x [dict get $spine_x $output]
+    set avss_x [lindex [dict get $spine_x avss] $pick]
     set switched_x [dict get $spine_x $switched]
-    set cc_x [expr {$avss_x + $sign * 1000}]
+
+    set cc_x [expr {$output_x - $sign * (320 + $cc_half)}]
     set cc_y [expr {$mim_y - [lindex $cc_plate 1]}]
-    place $cc_name $cc_x $cc_y
-    set cc_inner [expr {$sign > 0 ? $cc_x + [lindex $cc_plate 0] : $cc_x + [lindex $cc_plate 2]}]
-    set cx_x [expr {$sign > 0 ? $cc_inner - 400 - [lindex $cx_plate 2] : $cc_inner + 400 - [lindex $cx_plate 0]}]
+    set cx_x [expr {$cc_x - $sign * ($cc_half + 400 + $cx_half)}]
     set cx_y [expr {$mim_y - [lindex $cx_plate 1]}]
-    place $cx_name $cx_x $cx_y
+    place_mim $cc_name $cc_x $cc_y [expr {$sign > 0}]
+    place_mim $cx_name $cx_x $cx_y [expr {$sign < 0}]
 
     # bottom plates
-    set bar_y [expr {$mim_y + 1000}]
-    rect m3 [expr {min($cc_inner, $cc_inner - $sign * 400)}] [expr {$bar_y - 100}] \
-        [expr {max($cc_inner, $cc_inner - $sign * 400)}] [expr {$bar_y + 100}]
+    rect m3 [expr {min($output_x, $cc_x)}] $mim_y [expr {max($output_x, $cc_x)}] [expr {$mim_y + $cc_height}]
+    reach $output_x [expr {$mim_y + 1000}]
+    rect m4 [expr {min($cc_x - $sign * ($cc_half - 40), $cx_x + $sign * ($cx_half - 40))}] [expr {$mim_y + 900}] \
+        [expr {max($cc_x - $sign * ($cc_half - 40), $cx_x + $sign * ($cx_half - 40))}] [expr {$mim_y + 1100}]
 
-    # top plates
-    via3 $avss_x $via3_y
-    rect m4 [expr {$avss_x - 60}] $via3_y [expr {$avss_x + 60}] [expr {$cc_y + [lindex $cc_top 1] + 200}]
-    set target [expr {$cx_x + ([lindex $cx_top 0] + [lindex $cx_top 2]) / 2}]
-    via3 $switched_x $via3_y
-    rect m4 [expr {min($switched_x, $target) - 60}] [expr {$via3_y - 60}] \
-        [expr {max($switched_x, $target) + 60}] [expr {$via3_y + 60}]
-    rect m4 [expr {$target - 60}] $via3_y [expr {$target + 60}] [expr {$cx_y + [lindex $cx_top 1] + 200}]
+    # top plates, each measured in its own orientation
+    lassign $cc_top tx1 ty1 tx2 ty2
+    set edge [expr {$sign > 0 ? $cc_x - $tx1 - 200 : $cc_x + $tx1 + 200}]
+    set avss_y [expr {$mim_y + 2000}]
+    via3 $avss_x $avss_y
+    reach $avss_x $avss_y
+    rect m4 [expr {min($avss_x, $edge)}] [expr {$avss_y - 60}] [expr {max($avss_x, $edge)}] [expr {$avss_y + 60}]
+
+    lassign $cx_top tx1 ty1 tx2 ty2
+    set target [expr {$cx_x - $sign * ($tx1 + $tx2) / 2}]
+    via3 $switched_x $corridor_y
+    reach $switched_x $corridor_y
+    rect m4 [expr {min($switched_x, $target) - 60}] [expr {$corridor_y - 60}] \
+        [expr {max($switched_x, $target) + 60}] [expr {$corridor_y + 60}]
+    rect m4 [expr {$target - 60}] $corridor_y [expr {$target + 60}] [expr {$cx_y + $ty1 + 400}]
+}
+
+dict for {x extent} $span {
+    lassign $extent low high net
+    rect m3 [expr {$x - 50}] [expr {$low - 50}] [expr {$x + 50}] [expr {$high + 50}]
 }
 
 # ---------------------------------------------------------------- labels
@@ -518,6 +536,7 @@ foreach net [concat $ports $probes] {
 
 # ---------------------------------------------------------------- output
 select top cell
-puts "ota_core: [expr {[lindex [box values] 2] - [lindex [box values] 0]}] x [expr {[lindex [box values] 3] - [lindex [box values] 1]}] internal units"
+lassign [box values] x1 y1 x2 y2
+puts [format "ota_core: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 gds write ota_core.gds
 quit -noprompt

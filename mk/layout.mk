@@ -11,12 +11,13 @@ MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # ---------------------------------------------------------------- drawing
 
+# Magic would load an old ota_core.mag into the script, so none is kept.
 # Magic stays at its prompt after a script error, so stdin is closed and
 # the GDS is checked for.
 layout-gds:
 	@test -n "$$PDK_ROOT" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(LAYOUT_DIR)
-	@rm -f $(LAYOUT_GDS)
+	@rm -f $(LAYOUT_GDS) $(LAYOUT_DIR)/*.mag
 	@echo "magic  ota_core"
 	@cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(LAYOUT_SCRIPT) \
 	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
