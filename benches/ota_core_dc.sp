@@ -1,19 +1,19 @@
 * ota_core_dc.sp  open-loop DC gain of the OTA core alone
 * ------------------------------------------------------------------
-* The core is biased by bias_gen as in the stage, with the kick plates
-* at their amplify levels for gain 2 and the lines at their static
-* level. Bench servos set the output common mode where the CMFB's
-* charge balance puts it and the differential output to the target.
-* The gain is the ratio of the differential output to the
-* differential input at 1 Hz.
+* The core is biased by bias_gen as in the stage, at gain 2. Bench
+* servos set the output common mode where the CMFB's charge balance
+* puts it and the differential output to the target. The gain is the
+* ratio of the differential output to the differential input at 1 Hz.
 *
-* The lines carry no DC current, so each sits at bias_gen's node nl.
-* Bench paths hold them there, first at a guess and then at the nl
-* of that first solution.
+* The kicked line levels come from a short transient in this deck. The
+* gain-2 plates toggle with the phases after the byp preset of the
+* stage, and the lines run free through bias_gen. The DC solution then
+* holds each line at its average over the last amplify phase.
 * ------------------------------------------------------------------
 .include $ROOT/build/netlist/bias_gen.spice
 
 .param lbench = 1e6
+.csparam lbench_c = {lbench}
 
 * ---------------------------------------------------------------- core
 XBIAS avdd 0 iref en byp bp1 bp2 bn1 tailg sinkg vcm vcmi vsum bias_gen
@@ -25,45 +25,60 @@ vdd   avdd   0 {vdd}
 vref  vref   0 {vdd}
 iref  vref   iref 10u
 ven   en     0 {vdd}
-vbyp  byp    0 0
+vbyp  byp    0 dc 0 pwl(0 0 3n 0 3.2n {vdd} 100n {vdd} 100.2n 0)
 vcx   cx     0 {vdd}
 cl1   outp   0 1p
 cl2   outn   0 1p
 
 * kick plates at the amplify levels of gain 2
+* Amplify runs from 199.6 ns to 298 ns of every 200 ns period, as in
+* the stage's OTA bench. While byp is closed, half a holds its amplify
+* level and half b its sample level.
 vkt1a kt1a 0 {vdd}
 vkt1b kt1b 0 {vdd}
-vkt2a kt2a 0 {vdd}
-vkt2b kt2b 0 {vdd}
+vkt2a kt2a 0 dc {vdd} pwl(0 {vdd} 100.2n {vdd} 100.4n 0 199.4n 0 199.6n {vdd} 298n {vdd} 298.2n 0 399.4n 0 r=199.4n)
+vkt2b kt2b 0 dc {vdd} pwl(0 {vdd} 3.2n {vdd} 3.4n 0 199.4n 0 199.6n {vdd} 298n {vdd} 298.2n 0 399.4n 0 r=199.4n)
 vkt4a kt4a 0 0
 vkt4b kt4b 0 0
 vkt8a kt8a 0 0
 vkt8b kt8b 0 0
 vks1a ks1a 0 0
 vks1b ks1b 0 0
-vks2a ks2a 0 0
-vks2b ks2b 0 0
+vks2a ks2a 0 dc 0 pwl(0 0 100.2n 0 100.4n {vdd} 199.4n {vdd} 199.6n 0 298n 0 298.2n {vdd} 399.4n {vdd} r=199.4n)
+vks2b ks2b 0 dc 0 pwl(0 0 3.2n 0 3.4n {vdd} 199.4n {vdd} 199.6n 0 298n 0 298.2n {vdd} 399.4n {vdd} r=199.4n)
 vks4a ks4a 0 {vdd}
 vks4b ks4b 0 {vdd}
 vks8a ks8a 0 {vdd}
 vks8b ks8b 0 {vdd}
 
-* servos, closed for DC through large inductors
+* servos
 * The vctl servo holds outcm - vctl = vcm - bp1, the charge balance of
-* the CMFB's refreshed capacitors at the end of amplify.
+* the CMFB's refreshed capacitors at the end of amplify. The paths
+* carry a small inductor while the transient runs, and 1 kOhm in each
+* damps it against the input and wiring capacitance, which would
+* otherwise ring in the GHz range and stall the time step.
+.model lpath l ind={lbench}
 bsrvc nsrvc  0 v = v(bp1) + (v(outp) + v(outn)) / 2 - v(vcm)
 bsrvp nsrvp  0 v = v(vsum) - (v(outp) - v(outn) - v(target)) / 2
 bsrvn nsrvn  0 v = v(vsum) + (v(outp) - v(outn) - v(target)) / 2
 vtgt  target 0 dc 0 ac 1
-lsrvc nsrvc  vctl {lbench}
-lsrvp nsrvp  inp  {lbench}
-lsrvn nsrvn  inn  {lbench}
+lsrvc nsrvc  msrvc lpath
+lsrvp nsrvp  msrvp lpath
+lsrvn nsrvn  msrvn lpath
+rsrvc msrvc  vctl 1k
+rsrvp msrvp  inp  1k
+rsrvn msrvn  inn  1k
 
-* line holds
+* line holds, closed for every DC solution and open 2 ns into the
+* transient
+.subckt dcpath node level
+bsw   level mid  i = v(level, mid) * (1e-15 + max(0, min(1, 2 - time / 1n)))
+lsw   mid   node lpath
+.ends
 vtail ntail  0 {0.37 * vdd}
 vsink nsink  0 {0.37 * vdd}
-ltail ntail  tailg {lbench}
-lsink nsink  sinkg {lbench}
+xtail tailg  ntail dcpath
+xsink sinkg  nsink dcpath
 
 * The direct Newton attempt is skipped and the lines are held, since
 * free lines let the first steps drive the varactors' log(cosh) charge
@@ -71,10 +86,31 @@ lsink nsink  sinkg {lbench}
 .option method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
+save v(outp) v(outn) v(tailg) v(sinkg) v(inp) v(inn) v(vcm) v(xbias.nl)
++ v(xota.tail) v(xota.fold1) v(xota.sink1)
+
+* ---------------------------------------------------- kicked lines
 op
 let line_nl = v(xbias.nl)
 alter vtail dc = $&line_nl
 alter vsink dc = $&line_nl
+altermod lpath ind = 1n
+tran 0.5n 1298n
+meas tran tail_amp avg v(tailg) from=1200n to=1297n
+meas tran tail_smp avg v(tailg) from=1100n to=1198n
+meas tran sink_amp avg v(sinkg) from=1200n to=1297n
+meas tran sink_smp avg v(sinkg) from=1100n to=1198n
+let kick_tail_mv = 1000 * (tail_amp - tail_smp)
+let kick_sink_mv = 1000 * (sink_amp - sink_smp)
+echo "tail_amp_v = $&tail_amp"
+echo "sink_amp_v = $&sink_amp"
+echo "kick_tail_mv = $&kick_tail_mv"
+echo "kick_sink_mv = $&kick_sink_mv"
+
+* ---------------------------------------------------- gain
+altermod lpath ind = $&lbench_c
+alter vtail dc = $&tail_amp
+alter vsink dc = $&sink_amp
 op
 let ocm_mv  = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let tail_v  = v(xota.tail)

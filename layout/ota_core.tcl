@@ -4,33 +4,43 @@
 
 # ---------------------------------------------------------------- sizes
 # Transistor groups: fingers per device, finger width and length in um,
-# fingers per placed unit. Varactors and MIMs: W and L in um.
+# fingers per placed unit and the rows that the group is spread over.
 
 set groups {
-    pair       {nfet_01v8  16  10.0  0.5   2}
-    tail       {nfet_01v8  10  14.0  3.0   2}
-    source_a   {pfet_01v8  30  20.0  3.0   2}
-    source_b   {pfet_01v8   8  20.0  3.0   2}
-    pcascode   {pfet_01v8  12  10.0  0.5   2}
-    ncascode   {nfet_01v8   6  10.0  1.0   2}
-    sink       {nfet_01v8  14  14.0  3.0   2}
-    switch     {nfet_01v8   2   5.0  0.15  1}
+    pair       {nfet_01v8  16  10.0  0.5   2  1}
+    tail       {nfet_01v8  16  10.0  3.0   2  1}
+    source_a   {pfet_01v8  52  20.0  3.0   2  4}
+    source_b   {pfet_01v8   8  20.0  3.0   2  4}
+    pcascode   {pfet_01v8  20  10.0  0.5   2  1}
+    ncascode   {nfet_01v8  16  10.0  1.0   2  1}
+    sink       {nfet_01v8  22  10.0  3.0   2  2}
+    switch     {nfet_01v8   2   5.0  0.15  1  1}
 }
 
+# Kick varactors: line, plate, W and L in um
 set kicks {
-    t1  {4   1}
-    t2  {16  1}
-    t4  {16  1}
-    t8  {24  1}
-    s1  {4   1}
-    s2  {12  1}
-    s4  {16  1}
-    s8  {24  1}
+    XKT1A  {tailg  ks1a   6  1}
+    XKT1B  {tailg  ks1b   6  1}
+    XKT2A  {tailg  kt2a  16  1}
+    XKT2B  {tailg  kt2b  16  1}
+    XKT4A  {tailg  kt4a  12  1}
+    XKT4B  {tailg  kt4b  12  1}
+    XKT8A  {tailg  kt8a  18  1}
+    XKT8B  {tailg  kt8b  18  1}
+    XKS1A  {sinkg  kt1a   6  1}
+    XKS1B  {sinkg  kt1b   6  1}
+    XKS2A  {sinkg  ks2a  12  1}
+    XKS2B  {sinkg  ks2b  12  1}
+    XKS4A  {sinkg  ks4a  12  1}
+    XKS4B  {sinkg  ks4b  12  1}
+    XKS8A  {sinkg  ks8a  18  1}
+    XKS8B  {sinkg  ks8b  18  1}
 }
 
+# MIMs: W and L in um
 set mims {
     cc  {27  27}
-    cx  {22  22}
+    cx  {31  31}
 }
 
 # ---------------------------------------------------------------- devices
@@ -171,6 +181,17 @@ proc abba {a b n} {
         }
     }
     return $sequence
+}
+
+# Both sides spread over a number of rows, the first rows taking the
+# odd units.
+proc spread {a b rows} {
+    set n [units_of $a]
+    set sequences {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend sequences [abba $a $b [expr {$n / $rows + ($r < $n % $rows)}]]
+    }
+    return $sequences
 }
 
 proc units_of {device} {
@@ -369,31 +390,26 @@ snap internal
 set spacing 600
 
 set kick_members {}
-foreach line {t s} gate {tailg sinkg} {
-    foreach weight {1 2 4 8} {
-        lassign [dict get $kicks $line$weight] w l
-        foreach half {a b} {
-            lappend kick_members [list kick cap_var_lvt $w $l 1 $gate k$line$weight$half]
-        }
-    }
+dict for {name kick} $kicks {
+    lassign $kick line plate w l
+    lappend kick_members [list kick cap_var_lvt $w $l 1 $line $plate]
 }
 set y [expr {[row 0 avss $kick_members] + $spacing}]
 
-foreach {group a b} {sink XMK1 XMK2  ncascode XMNC1 XMNC2  switch XMCX1 XMCX2} {
+foreach sequence [spread XMK1 XMK2 [lindex [dict get $groups sink] 5]] {
+    set y [expr {[row $y avss [with_dummies sink $sequence]] + $spacing}]
+}
+foreach {group a b} {ncascode XMNC1 XMNC2  switch XMCX1 XMCX2} {
     set y [expr {[row $y avss [with_dummies $group [abba $a $b [units_of $a]]]] + $spacing}]
 }
 set y [expr {[row $y avss [with_dummies tail [lrepeat [units_of XMT] XMT]]] + $spacing}]
 set y [expr {[row $y avss [with_dummies pair [abba XMIN1 XMIN2 [units_of XMIN1]]]] + 2 * $spacing}]
 set y [expr {[row $y avdd [with_dummies pcascode [abba XMPC1 XMPC2 [units_of XMPC1]]]] + $spacing}]
 
-# folding sources over two rows, each pair of sides interleaved
-set half_a [expr {[units_of XMS1A] / 2}]
-set half_b [expr {[units_of XMS1B] / 2}]
-set first  [list {*}[abba XMS1A XMS2A [expr {[units_of XMS1A] - $half_a}]] \
-                 {*}[abba XMS1B XMS2B [expr {[units_of XMS1B] - $half_b}]]]
-set second [list {*}[abba XMS1B XMS2B $half_b] {*}[abba XMS1A XMS2A $half_a]]
-foreach sequence [list $first $second] {
-    set y [expr {[row $y avdd [with_dummies source_a $sequence]] + $spacing}]
+# folding sources, both shares interleaved in every row
+set rows [lindex [dict get $groups source_a] 5]
+foreach first [spread XMS1A XMS2A $rows] second [spread XMS1B XMS2B $rows] {
+    set y [expr {[row $y avdd [with_dummies source_a [concat $first $second]]] + $spacing}]
 }
 
 # ---------------------------------------------------------------- spines
@@ -435,13 +451,12 @@ proc reach {x y} {
 }
 
 # ---------------------------------------------------------------- MIMs
-# Each side's pair of MIMs sits over the top rows, the compensation
-# capacitor next to the output spine, and the pair mirrored so that
-# their bottom-plate straps face each other and join on metal4. The
-# output spine reaches its plate through metal3 as tall as the plate,
-# because Magic wants any other metal3 edge 1.34 um from the capacitor.
-# Top plates reach their spines on metal4, the switched one through a
-# corridor under the capacitors.
+# Each side's two MIMs sit over the top rows beside the output spine,
+# the compensation capacitor above. The output spine reaches each plate
+# through metal3 as tall as the plate, because Magic wants any other
+# metal3 edge 1.34 um from the capacitor. Top plates reach their spines
+# on metal4 from the outer side, so the right pair is mirrored to keep
+# the kit's bottom-plate straps on the inner side.
 
 proc mim {w l} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -461,52 +476,33 @@ proc place_mim {name x y mirrored} {
     }
 }
 
-lassign [dict get $mims cc] w l
-lassign [mim $w $l] cc_name cc_plate cc_top
-lassign [dict get $mims cx] w l
-lassign [mim $w $l] cx_name cx_plate cx_top
-lassign $cc_plate px1 py1 px2 py2
-set cc_half [expr {($px2 - $px1) / 2}]
-set cc_height [expr {$py2 - $py1}]
-set mim_y [expr {$rows_top - 200 - $cc_height}]
-lassign $cx_plate px1 py1 px2 py2
-set cx_half [expr {($px2 - $px1) / 2}]
-set corridor_y [expr {$mim_y - 300}]
-
 foreach side {left right} sign {-1 1} output {outn outp} switched {cxn cxp} {
-    set pick [expr {$side eq "left" ? "end" : 0}]
     set output_x [dict get $spine_x $output]
-    set avss_x [lindex [dict get $spine_x avss] $pick]
+    set avss_x [lindex [dict get $spine_x avss] [expr {$side eq "left" ? "end" : 0}]]
     set switched_x [dict get $spine_x $switched]
 
-    set cc_x [expr {$output_x - $sign * (320 + $cc_half)}]
-    set cc_y [expr {$mim_y - [lindex $cc_plate 1]}]
-    set cx_x [expr {$cc_x - $sign * ($cc_half + 400 + $cx_half)}]
-    set cx_y [expr {$mim_y - [lindex $cx_plate 1]}]
-    place_mim $cc_name $cc_x $cc_y [expr {$sign > 0}]
-    place_mim $cx_name $cx_x $cx_y [expr {$sign < 0}]
+    set top_y [expr {$rows_top - 200}]
+    foreach size {cc cx} net [list avss $switched] net_x [list $avss_x $switched_x] {
+        lassign [mim {*}[dict get $mims $size]] name plate top
+        lassign $plate px1 py1 px2 py2
+        set x [expr {$output_x - $sign * (320 + ($px2 - $px1) / 2)}]
+        set y [expr {$top_y - $py2}]
+        place_mim $name $x $y [expr {$sign > 0}]
 
-    # bottom plates
-    rect m3 [expr {min($output_x, $cc_x)}] $mim_y [expr {max($output_x, $cc_x)}] [expr {$mim_y + $cc_height}]
-    reach $output_x [expr {$mim_y + 1000}]
-    rect m4 [expr {min($cc_x - $sign * ($cc_half - 40), $cx_x + $sign * ($cx_half - 40))}] [expr {$mim_y + 900}] \
-        [expr {max($cc_x - $sign * ($cc_half - 40), $cx_x + $sign * ($cx_half - 40))}] [expr {$mim_y + 1100}]
+        # bottom plate
+        rect m3 [expr {min($output_x, $x)}] [expr {$y + $py1}] [expr {max($output_x, $x)}] [expr {$y + $py2}]
+        set middle [expr {$y + ($py1 + $py2) / 2}]
+        reach $output_x $middle
 
-    # top plates, each measured in its own orientation
-    lassign $cc_top tx1 ty1 tx2 ty2
-    set edge [expr {$sign > 0 ? $cc_x - $tx1 - 200 : $cc_x + $tx1 + 200}]
-    set avss_y [expr {$mim_y + 2000}]
-    via3 $avss_x $avss_y
-    reach $avss_x $avss_y
-    rect m4 [expr {min($avss_x, $edge)}] [expr {$avss_y - 60}] [expr {max($avss_x, $edge)}] [expr {$avss_y + 60}]
+        # top plate
+        lassign $top tx1 ty1 tx2 ty2
+        set edge [expr {$sign > 0 ? $x - $tx1 - 200 : $x + $tx1 + 200}]
+        via3 $net_x $middle
+        reach $net_x $middle
+        rect m4 [expr {min($net_x, $edge)}] [expr {$middle - 60}] [expr {max($net_x, $edge)}] [expr {$middle + 60}]
 
-    lassign $cx_top tx1 ty1 tx2 ty2
-    set target [expr {$cx_x - $sign * ($tx1 + $tx2) / 2}]
-    via3 $switched_x $corridor_y
-    reach $switched_x $corridor_y
-    rect m4 [expr {min($switched_x, $target) - 60}] [expr {$corridor_y - 60}] \
-        [expr {max($switched_x, $target) + 60}] [expr {$corridor_y + 60}]
-    rect m4 [expr {$target - 60}] $corridor_y [expr {$target + 60}] [expr {$cx_y + $ty1 + 400}]
+        set top_y [expr {$y + $py1 - 400}]
+    }
 }
 
 dict for {x extent} $span {
