@@ -147,6 +147,9 @@ proc unit {kind w l nf} {
     set well [select_bbox nwell]
     load ota_core
 
+    if {($cx2 - $cx1 - 34) % $nf} {
+        error "$kind: contact columns off the 5 nm grid"
+    }
     set step [expr {($cx2 - $cx1 - 34) / $nf}]
     set columns {}
     for {set j 0} {$j <= $nf} {incr j} {
