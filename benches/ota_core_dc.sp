@@ -54,9 +54,9 @@ vks8b ks8b 0 {vdd}
 * servos
 * The vctl servo holds outcm - vctl = vcm - bp1, the charge balance of
 * the CMFB's refreshed capacitors at the end of amplify. The paths
-* carry a small inductor while the transient runs, and 1 kOhm in each
-* damps it against the input and wiring capacitance, which would
-* otherwise ring in the GHz range and stall the time step.
+* carry 100 nH and 1 kOhm while the transient runs. With 1 nH the
+* extracted core at the fast corner stalled the time step at a plate
+* edge.
 .model lpath l ind={lbench}
 bsrvc nsrvc  0 v = v(bp1) + (v(outp) + v(outn)) / 2 - v(vcm)
 bsrvp nsrvp  0 v = v(vsum) - (v(outp) - v(outn) - v(target)) / 2
@@ -94,7 +94,7 @@ op
 let line_nl = v(xbias.nl)
 alter vtail dc = $&line_nl
 alter vsink dc = $&line_nl
-altermod lpath ind = 1n
+altermod lpath ind = 100n
 tran 0.5n 1298n
 meas tran tail_amp avg v(tailg) from=1200n to=1297n
 meas tran tail_smp avg v(tailg) from=1100n to=1198n
