@@ -15,8 +15,9 @@ GAIN   ?= 2
 
 include mk/netlist.mk
 include mk/rtl.mk
+include mk/layout.mk
 
-.PHONY: all sim wake probes cffc crossings test pytest signoff clean
+.PHONY: all sim wake probes cffc crossings test pytest signoff clean layout layout-gds layout-png
 
 all: netlist cosim
 

@@ -50,26 +50,18 @@ C {devices/lab_pin.sym} 1580 -520 0 1 {name=l2 lab=vctl}
 T {matched to MS1A and MS1B} 1340 -660 0 0 0.25 0.25 {layer=8}
 
 N 460 -490 460 -460 {lab=fold1}
-N 360 -460 460 -460 {lab=fold1}
 N 460 -460 700 -460 {lab=fold1}
 N 700 -490 700 -460 {lab=fold1}
 N 700 -460 860 -460 {lab=fold1}
 N 700 -460 700 -430 {lab=fold1}
 C {devices/lab_wire.sym} 620 -460 0 0 {name=l3 lab=fold1}
-C {devices/capa.sym} 360 -430 0 0 {name=C1 value=30f}
-C {devices/lab_pin.sym} 360 -400 0 0 {name=l4 lab=avss}
 
 N 1540 -490 1540 -460 {lab=fold2}
-N 1540 -460 1640 -460 {lab=fold2}
 N 1300 -460 1540 -460 {lab=fold2}
 N 1300 -490 1300 -460 {lab=fold2}
 N 1140 -460 1300 -460 {lab=fold2}
 N 1300 -460 1300 -430 {lab=fold2}
 C {devices/lab_wire.sym} 1420 -460 0 0 {name=l5 lab=fold2}
-C {devices/capa.sym} 1640 -430 0 0 {name=C2 value=30f}
-C {devices/lab_pin.sym} 1640 -400 0 0 {name=l6 lab=avss}
-T {C1 and C2, estimated wire
-loads, folding node routing} 1680 -440 0 0 0.25 0.25 {layer=8}
 
 T {PMOS cascodes} 100 -450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 680 -400 0 0 {name=MPC1 model=pfet_01v8 W=312 L=0.6 nf=26 mult=1 body=avdd spiceprefix=X}
@@ -91,18 +83,13 @@ N 200 -340 360 -340 {lab=outn}
 N 360 -340 560 -340 {lab=outn}
 N 560 -340 700 -340 {lab=outn}
 N 700 -340 700 -310 {lab=outn}
-C {devices/capa.sym} 200 -310 0 0 {name=C5 value=40f}
-N 200 -280 200 -80 {lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -310 2 0 {name=CX2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 N 360 -280 360 -265 {lab=cxn}
 N 360 -265 360 -250 {lab=cxn}
-N 360 -265 500 -265 {lab=cxn}
-C {devices/lab_wire.sym} 460 -265 0 0 {name=l8 lab=cxn}
+C {devices/lab_pin.sym} 360 -265 0 1 {name=l8 lab=cxn}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 -220 0 1 {name=MCX2 model=nfet_01v8 W=10 L=0.15 nf=2 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 400 -220 0 1 {name=l9 lab=cx}
 N 360 -190 360 -80 {lab=avss}
-C {devices/capa.sym} 500 -235 0 0 {name=C7 value=20f}
-N 500 -205 500 -80 {lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -310 2 0 {name=CC2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N 560 -280 560 -80 {lab=avss}
 
@@ -117,10 +104,10 @@ N 1300 -250 1300 -220 {lab=sink2}
 N 1300 -220 1300 -190 {lab=sink2}
 C {devices/lab_wire.sym} 1300 -220 0 0 {name=l12 lab=sink2}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=235 L=3 nf=23 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 -160 0 0 {name=MK1 model=nfet_01v8 W=235.2 L=3 nf=24 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 660 -160 0 0 {name=l13 lab=sinkg}
 N 700 -130 700 -80 {lab=avss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=235 L=3 nf=23 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 -160 0 1 {name=MK2 model=nfet_01v8 W=235.2 L=3 nf=24 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -160 0 1 {name=l14 lab=sinkg}
 N 1300 -130 1300 -80 {lab=avss}
 
@@ -143,13 +130,9 @@ MIN2 matched to MIN1} 880 -445 0 0 0.25 0.25 {layer=8}
 N 1000 -240 1000 -170 {lab=tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 -140 0 0 {name=MT model=nfet_01v8 W=160 L=3 nf=16 mult=1 body=avss spiceprefix=X}
 N 1000 -110 1000 -80 {lab=avss}
-C {devices/capa.sym} 1080 -210 0 0 {name=C3 value=20f}
-C {devices/lab_pin.sym} 1080 -180 0 0 {name=l16 lab=avss}
 T {MT, 16 units of the line reference,
 160 uA, near 2 mS per input device
-in amplify at slow_hot
-C3 estimated wire load,
-tail routing} 960 -65 0 0 0.25 0.25 {layer=8}
+in amplify at slow_hot} 960 -65 0 0 0.25 0.25 {layer=8}
 T {MNC1 and MNC2, Vds,sat near 0.11 V at 220 uA
 at slow_hot, margin at the 0.41 V low output
 MK1 and MK2, 23.5 units of 10 um at L 3 um, the
@@ -167,23 +150,16 @@ N 1300 -340 1300 -310 {lab=outp}
 C {devices/iopin.sym} 1900 -340 0 0 {name=port5 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -310 2 1 {name=CC1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N 1440 -280 1440 -80 {lab=avss}
-C {devices/capa.sym} 1500 -235 0 0 {name=C6 value=20f}
-N 1500 -205 1500 -80 {lab=avss}
-N 1500 -265 1640 -265 {lab=cxp}
-C {devices/lab_wire.sym} 1600 -265 0 0 {name=l17 lab=cxp}
+C {devices/lab_pin.sym} 1640 -265 0 0 {name=l17 lab=cxp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -310 2 1 {name=CX1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 N 1640 -280 1640 -265 {lab=cxp}
 N 1640 -265 1640 -250 {lab=cxp}
 C {sky130_fd_pr/nfet3_01v8.sym} 1620 -220 0 0 {name=MCX1 model=nfet_01v8 W=10 L=0.15 nf=2 mult=1 body=avss spiceprefix=X}
 C {devices/iopin.sym} 1600 -220 0 1 {name=port29 lab=cx}
 N 1640 -190 1640 -80 {lab=avss}
-C {devices/capa.sym} 1800 -310 0 0 {name=C4 value=40f}
-N 1800 -280 1800 -80 {lab=avss}
 T {CC, 1.5 pF at every gain, sets the gain-1 crossover
 CX, 2 pF more at gains 1 and 2, narrows the noise bandwidth
-MCX grounds CX at gains 1 and 2, 0.1 ns with it
-C4 to C7, estimated wire loads, output routing and
-the CX bottom plate to substrate} 1240 -65 0 0 0.25 0.25 {layer=8}
+MCX grounds CX at gains 1 and 2, 0.1 ns with it} 1240 -65 0 0 0.25 0.25 {layer=8}
 
 T {tail kick, two halves per gain} 100 -20 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 100 60 0 1 {name=port11 lab=tailg}
