@@ -3,12 +3,12 @@
 * ------------------------------------------------------------------
 .control
 save v(outp) v(outn) v(ready) v(xdut.tailg)
-tran 0.5n 5200n uic
+tran 0.5n 5800n uic
 let vout = v(outp) - v(outn)
 
 * release instants, as the pd source gives them
 let release1 = 202.1n
-let release2 = 3402.1n
+let release2 = 3602.1n
 meas tran ready1 when v(ready)=0.9 rise=1
 meas tran ready2 when v(ready)=0.9 rise=2
 let t1 = floor(ready1 / 200n) * 200n + 179.5n

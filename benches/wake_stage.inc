@@ -19,7 +19,7 @@ vref  vref 0 {vdd}
 iref  vref iref 10u
 
 * pins: release, power down, release again
-vpd pd 0 pwl(0 {dvdd} 202n {dvdd} 202.2n 0 3000n 0 3000.2n {dvdd} 3402n {dvdd} 3402.2n 0)
+vpd pd 0 pwl(0 {dvdd} 202n {dvdd} 202.2n 0 3200n 0 3200.2n {dvdd} 3602n {dvdd} 3602.2n 0)
 vg1 g1 0 {g1level}
 vg0 g0 0 {g0level}
 

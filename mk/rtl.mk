@@ -53,7 +53,7 @@ cosim-test: $(COSIM_LIB)
 	    /[Ee]rror|[Cc]annot open|failed to load/ { bad = bad "\n    " $$0 } \
 	    $$2 == "=" { value[$$1] = $$3 } \
 	    END { \
-	        split("en_rise_us 1.5913 0.005 ready_rise_us 2.5913 0.005", rows, " "); \
+	        split("en_rise_us 1.5913 0.005 ready_rise_us 2.7913 0.005", rows, " "); \
 	        for (i = 1; i <= 6; i += 3) { \
 	            name = rows[i]; \
 	            if (!(name in value) || value[name] !~ /^[-+0-9.eE]+$$/) \

@@ -24,10 +24,12 @@ module seq (
 
     localparam int N_BIAS     = 4;
     localparam int N_GAIN     = 2;
+    localparam int N_OPEN     = 2;
     localparam int COUNT_BITS = $clog2((N_BIAS > N_GAIN ? N_BIAS : N_GAIN) + 1);
 
     localparam logic [COUNT_BITS-1:0] BIAS_LAST = COUNT_BITS'(N_BIAS - 1);
     localparam logic [COUNT_BITS-1:0] GAIN_LAST = COUNT_BITS'(N_GAIN - 1);
+    localparam logic [COUNT_BITS-1:0] OPEN_LAST = COUNT_BITS'(N_OPEN - 1);
 
     typedef enum logic [2:0] {
         OFF   = 3'd0,
@@ -67,7 +69,9 @@ module seq (
 
     // A synchronised code that differs from gs while hold is high reloads gs
     // and restarts the interval. A skewed two-bit change passes through a
-    // third code, and ready must not rise on it.
+    // third code, and ready must not rise on it. Ready waits N_OPEN cycles
+    // after hold drops, so the common-mode feedback has corrected the
+    // output common mode that hold leaves before the first sample.
     always_comb begin
         state_next = state;
         count_next = count;
@@ -88,6 +92,7 @@ module seq (
                     gain_next  = gain_sync;
                 end else if (count == '0) begin
                     state_next = OPEN;
+                    count_next = OPEN_LAST;
                 end else begin
                     count_next = count - 1'b1;
                 end
@@ -98,8 +103,10 @@ module seq (
                     state_next = GAIN;
                     count_next = GAIN_LAST;
                     gain_next  = gain_sync;
-                end else begin
+                end else if (state == RUN || count == '0) begin
                     state_next = RUN;
+                end else begin
+                    count_next = count - 1'b1;
                 end
             end
 

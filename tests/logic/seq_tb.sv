@@ -235,9 +235,9 @@ module seq_tb;
 
         pd   = 1'b0;
         base = edge_index;
-        record_from(base, 9);
+        record_from(base, 10);
         rise = 0;
-        for (int index = 9; index >= 1; index--)
+        for (int index = 10; index >= 1; index--)
             if (trace[index][READY])
                 rise = index;
 
@@ -252,19 +252,22 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, code);
         end
-        expect_bit(7, BYP, 1'b0, "byp");
-        expect_bit(7, HOLD, 1'b0, "hold");
-        expect_bit(7, CLK_EN, 1'b1, "clk_en");
-        expect_bit(7, READY, 1'b0, "ready");
-        expect_bit(8, READY, 1'b1, "ready");
-        expect_gain(8, code);
+        for (int index = 7; index <= 8; index++) begin
+            expect_bit(index, BYP, 1'b0, "byp");
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, CLK_EN, 1'b1, "clk_en");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(9, READY, 1'b1, "ready");
+        expect_gain(9, code);
         $display("%s: ready rose %0d p1 edges after pd release", where, rise);
-        if (rise != 8)
-            error($sformatf("%s: wake took %0d p1 edges, expected 8", where, rise));
+        if (rise != 9)
+            error($sformatf("%s: wake took %0d p1 edges, expected 9", where, rise));
     endtask
 
     // A change from the ready state that the first synchroniser stage takes
-    // at edge +1: ready falls at +3 and byp and hold last two cycles.
+    // at edge +1: ready falls at +3, byp and hold last two cycles and ready
+    // returns two cycles after hold drops.
     task automatic check_gain_step(input logic [1:0] old_code, input logic [1:0] new_code);
         for (int index = 1; index <= 2; index++) begin
             expect_bit(index, READY, 1'b1, "ready");
@@ -276,10 +279,12 @@ module seq_tb;
             expect_bit(index, CLK_EN, 1'b1, "clk_en");
             expect_gain(index, new_code);
         end
-        expect_bit(5, HOLD, 1'b0, "hold");
-        expect_bit(5, READY, 1'b0, "ready");
-        expect_bit(6, READY, 1'b1, "ready");
-        expect_gain(6, new_code);
+        for (int index = 5; index <= 6; index++) begin
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(7, READY, 1'b1, "ready");
+        expect_gain(7, new_code);
     endtask
 
     // ------------------------------------------------------------------------
@@ -319,8 +324,8 @@ module seq_tb;
         wait_ready(12, "release before edge");
         ready_time = edge_time;
         $display("release 2 ns before edge: ready %0d ns after pd release", ready_time - release_time);
-        if (ready_time - release_time != 7 * PERIOD + 2)
-            error($sformatf("ready %0d ns after release, expected %0d", ready_time - release_time, 7 * PERIOD + 2));
+        if (ready_time - release_time != 8 * PERIOD + 2)
+            error($sformatf("ready %0d ns after release, expected %0d", ready_time - release_time, 8 * PERIOD + 2));
     endtask
 
     task automatic test_gain_mid_amplify;
@@ -361,7 +366,7 @@ module seq_tb;
             {g1, g0} = middle;
             #(PERIOD);
             {g1, g0} = new_code;
-            record_from(base, 8);
+            record_from(base, 9);
 
             $display("round %0d: offset %0d ns, %b -> %b -> %b", round, offset, old_code, middle, new_code);
             for (int index = 1; index <= 2; index++) begin
@@ -376,10 +381,12 @@ module seq_tb;
                 expect_bit(index, HOLD, 1'b1, "hold");
                 expect_gain(index, new_code);
             end
-            expect_bit(6, HOLD, 1'b0, "hold");
-            expect_bit(6, READY, 1'b0, "ready");
-            expect_bit(7, READY, 1'b1, "ready");
-            expect_gain(7, new_code);
+            for (int index = 6; index <= 7; index++) begin
+                expect_bit(index, HOLD, 1'b0, "hold");
+                expect_bit(index, READY, 1'b0, "ready");
+            end
+            expect_bit(8, READY, 1'b1, "ready");
+            expect_gain(8, new_code);
         end
     endtask
 
@@ -410,7 +417,7 @@ module seq_tb;
         {g1, g0} = 2'b10;
         edges(2);
         {g1, g0} = 2'b01;
-        record_from(base, 8);
+        record_from(base, 9);
         expect_bit(2, READY, 1'b1, "ready");
         expect_gain(2, 2'b00);
         for (int index = 3; index <= 6; index++) begin
@@ -418,10 +425,12 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, index < 5 ? 2'b10 : 2'b01);
         end
-        expect_bit(7, HOLD, 1'b0, "hold");
-        expect_bit(7, READY, 1'b0, "ready");
-        expect_bit(8, READY, 1'b1, "ready");
-        expect_gain(8, 2'b01);
+        for (int index = 7; index <= 8; index++) begin
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(9, READY, 1'b1, "ready");
+        expect_gain(9, 2'b01);
 
         // Wake interval
         pd = 1'b1;
@@ -431,17 +440,19 @@ module seq_tb;
         base = edge_index;
         edges(3);
         {g1, g0} = 2'b10;
-        record_from(base, 11);
+        record_from(base, 12);
         for (int index = 3; index <= 9; index++) begin
             expect_bit(index, HOLD, 1'b1, "hold");
             expect_bit(index, CLK_EN, 1'b0, "clk_en");
             expect_gain(index, index < 6 ? 2'b11 : 2'b10);
         end
-        expect_bit(10, HOLD, 1'b0, "hold");
-        expect_bit(10, CLK_EN, 1'b1, "clk_en");
-        expect_bit(10, READY, 1'b0, "ready");
-        expect_bit(11, READY, 1'b1, "ready");
-        expect_gain(11, 2'b10);
+        for (int index = 10; index <= 11; index++) begin
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, CLK_EN, 1'b1, "clk_en");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(12, READY, 1'b1, "ready");
+        expect_gain(12, 2'b10);
     endtask
 
     // A code that reaches the state in the cycle after hold drops sends it
@@ -454,7 +465,7 @@ module seq_tb;
         {g1, g0} = 2'b11;
         edges(3);
         {g1, g0} = 2'b10;
-        record_from(base, 9);
+        record_from(base, 10);
         expect_bit(5, HOLD, 1'b0, "hold");
         expect_bit(5, READY, 1'b0, "ready");
         expect_gain(5, 2'b11);
@@ -463,10 +474,12 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, 2'b10);
         end
-        expect_bit(8, HOLD, 1'b0, "hold");
-        expect_bit(8, READY, 1'b0, "ready");
-        expect_bit(9, READY, 1'b1, "ready");
-        expect_gain(9, 2'b10);
+        for (int index = 8; index <= 9; index++) begin
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(10, READY, 1'b1, "ready");
+        expect_gain(10, 2'b10);
     endtask
 
     // A code written after the first edge that follows the release reaches
@@ -482,7 +495,7 @@ module seq_tb;
         base = edge_index;
         edges(1);
         {g1, g0} = 2'b11;
-        record_from(base, 10);
+        record_from(base, 11);
         expect_bit(3, HOLD, 1'b1, "hold");
         expect_gain(3, 2'b00);
         for (int index = 4; index <= 7; index++) begin
@@ -490,11 +503,13 @@ module seq_tb;
             expect_bit(index, CLK_EN, 1'b0, "clk_en");
             expect_gain(index, 2'b11);
         end
-        expect_bit(8, HOLD, 1'b0, "hold");
-        expect_bit(8, CLK_EN, 1'b1, "clk_en");
-        expect_bit(8, READY, 1'b0, "ready");
-        expect_bit(9, READY, 1'b1, "ready");
-        expect_gain(9, 2'b11);
+        for (int index = 8; index <= 9; index++) begin
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, CLK_EN, 1'b1, "clk_en");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(10, READY, 1'b1, "ready");
+        expect_gain(10, 2'b11);
     endtask
 
     task automatic check_cleared(input string where);
