@@ -321,9 +321,20 @@ proc row {ybottom supply members} {
             lappend straps [list $drain $cx $cy]
             continue
         }
+        # Folding sources put the folding node on the shared middle column,
+        # which halves its junction and keeps it off the neighbour's edge.
+        # The pair keeps its drains outside, because with them moved the
+        # open-loop DC bench stalled its time step at the slow corner.
+        if {[string match fold* $drain] && $source eq "avdd"} {
+            set inner $drain
+            set outer $source
+        } else {
+            set inner $source
+            set outer $drain
+        }
         set j 0
         foreach column $columns {
-            via1 [expr {$cx + $column}] [dict get $track_y [expr {$j % 2 ? $source : $drain}]]
+            via1 [expr {$cx + $column}] [dict get $track_y [expr {$j % 2 ? $inner : $outer}]]
             incr j
         }
     }
@@ -444,7 +455,9 @@ foreach {net y x1 x2} [concat {*}$tracks] {
             dict set span $x [list $y $y $net]
         }
     }
-    rect m2 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+    # folding-node tracks at minimum width
+    set half [expr {[string match fold* $net] ? 14 : 40}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc reach {x y} {
