@@ -21,16 +21,16 @@ set groups {
 set kicks {
     XKT1A  {tailg  ks1a   6  1}
     XKT1B  {tailg  ks1b   6  1}
-    XKT2A  {tailg  kt2a  22  1}
-    XKT2B  {tailg  kt2b  22  1}
+    XKT2A  {tailg  kt2a  24  1}
+    XKT2B  {tailg  kt2b  24  1}
     XKT4A  {tailg  kt4a  12  1}
     XKT4B  {tailg  kt4b  12  1}
     XKT8A  {tailg  kt8a  18  1}
     XKT8B  {tailg  kt8b  18  1}
     XKS1A  {sinkg  kt1a   6  1}
     XKS1B  {sinkg  kt1b   6  1}
-    XKS2A  {sinkg  ks2a  16  1}
-    XKS2B  {sinkg  ks2b  16  1}
+    XKS2A  {sinkg  ks2a  18  1}
+    XKS2B  {sinkg  ks2b  18  1}
     XKS4A  {sinkg  ks4a  12  1}
     XKS4B  {sinkg  ks4b  12  1}
     XKS8A  {sinkg  ks8a  18  1}
