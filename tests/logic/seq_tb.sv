@@ -17,6 +17,7 @@ module seq_tb;
     localparam int CYCLE_LIMIT = 3000;
     localparam int STALE_MAX   = 3;
     localparam int SETTLE      = 2;
+    localparam int OPEN_CYCLES = 2;
 
     // Bits of the output word
     localparam int EN     = 6;
@@ -83,6 +84,18 @@ module seq_tb;
     task automatic expect_gain(input int index, input logic [1:0] code);
         if (trace[index][1:0] !== code)
             error($sformatf("gs is %b after edge +%0d, expected %b", trace[index][1:0], index, code));
+    endtask
+
+    // Hold has dropped at edge +first: ready waits the open interval.
+    task automatic expect_open(input int first, input logic [1:0] code);
+        for (int index = first; index < first + OPEN_CYCLES; index++) begin
+            expect_bit(index, BYP, 1'b0, "byp");
+            expect_bit(index, HOLD, 1'b0, "hold");
+            expect_bit(index, CLK_EN, 1'b1, "clk_en");
+            expect_bit(index, READY, 1'b0, "ready");
+        end
+        expect_bit(first + OPEN_CYCLES, READY, 1'b1, "ready");
+        expect_gain(first + OPEN_CYCLES, code);
     endtask
 
     task automatic finish_test;
@@ -252,17 +265,10 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, code);
         end
-        for (int index = 7; index <= 8; index++) begin
-            expect_bit(index, BYP, 1'b0, "byp");
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, CLK_EN, 1'b1, "clk_en");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(9, READY, 1'b1, "ready");
-        expect_gain(9, code);
+        expect_open(7, code);
         $display("%s: ready rose %0d p1 edges after pd release", where, rise);
-        if (rise != 9)
-            error($sformatf("%s: wake took %0d p1 edges, expected 9", where, rise));
+        if (rise != 7 + OPEN_CYCLES)
+            error($sformatf("%s: wake took %0d p1 edges, expected %0d", where, rise, 7 + OPEN_CYCLES));
     endtask
 
     // A change from the ready state that the first synchroniser stage takes
@@ -279,12 +285,7 @@ module seq_tb;
             expect_bit(index, CLK_EN, 1'b1, "clk_en");
             expect_gain(index, new_code);
         end
-        for (int index = 5; index <= 6; index++) begin
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(7, READY, 1'b1, "ready");
-        expect_gain(7, new_code);
+        expect_open(5, new_code);
     endtask
 
     // ------------------------------------------------------------------------
@@ -324,8 +325,9 @@ module seq_tb;
         wait_ready(12, "release before edge");
         ready_time = edge_time;
         $display("release 2 ns before edge: ready %0d ns after pd release", ready_time - release_time);
-        if (ready_time - release_time != 8 * PERIOD + 2)
-            error($sformatf("ready %0d ns after release, expected %0d", ready_time - release_time, 8 * PERIOD + 2));
+        if (ready_time - release_time != (6 + OPEN_CYCLES) * PERIOD + 2)
+            error($sformatf("ready %0d ns after release, expected %0d", ready_time - release_time,
+                            (6 + OPEN_CYCLES) * PERIOD + 2));
     endtask
 
     task automatic test_gain_mid_amplify;
@@ -381,12 +383,7 @@ module seq_tb;
                 expect_bit(index, HOLD, 1'b1, "hold");
                 expect_gain(index, new_code);
             end
-            for (int index = 6; index <= 7; index++) begin
-                expect_bit(index, HOLD, 1'b0, "hold");
-                expect_bit(index, READY, 1'b0, "ready");
-            end
-            expect_bit(8, READY, 1'b1, "ready");
-            expect_gain(8, new_code);
+            expect_open(6, new_code);
         end
     endtask
 
@@ -425,12 +422,7 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, index < 5 ? 2'b10 : 2'b01);
         end
-        for (int index = 7; index <= 8; index++) begin
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(9, READY, 1'b1, "ready");
-        expect_gain(9, 2'b01);
+        expect_open(7, 2'b01);
 
         // Wake interval
         pd = 1'b1;
@@ -446,13 +438,7 @@ module seq_tb;
             expect_bit(index, CLK_EN, 1'b0, "clk_en");
             expect_gain(index, index < 6 ? 2'b11 : 2'b10);
         end
-        for (int index = 10; index <= 11; index++) begin
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, CLK_EN, 1'b1, "clk_en");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(12, READY, 1'b1, "ready");
-        expect_gain(12, 2'b10);
+        expect_open(10, 2'b10);
     endtask
 
     // A code that reaches the state in the cycle after hold drops sends it
@@ -474,12 +460,7 @@ module seq_tb;
             expect_bit(index, READY, 1'b0, "ready");
             expect_gain(index, 2'b10);
         end
-        for (int index = 8; index <= 9; index++) begin
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(10, READY, 1'b1, "ready");
-        expect_gain(10, 2'b10);
+        expect_open(8, 2'b10);
     endtask
 
     // A code written after the first edge that follows the release reaches
@@ -503,13 +484,7 @@ module seq_tb;
             expect_bit(index, CLK_EN, 1'b0, "clk_en");
             expect_gain(index, 2'b11);
         end
-        for (int index = 8; index <= 9; index++) begin
-            expect_bit(index, HOLD, 1'b0, "hold");
-            expect_bit(index, CLK_EN, 1'b1, "clk_en");
-            expect_bit(index, READY, 1'b0, "ready");
-        end
-        expect_bit(10, READY, 1'b1, "ready");
-        expect_gain(10, 2'b11);
+        expect_open(8, 2'b11);
     endtask
 
     task automatic check_cleared(input string where);
