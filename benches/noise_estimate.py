@@ -41,6 +41,7 @@
 import fnmatch
 import math
 import re
+import sys
 
 from measure_io import ArgumentParser, MeasureError, data_lines, run
 
@@ -141,6 +142,11 @@ def group_shares(devices, groups):
     return {group: 100 * share / whole for group, share in power.items()}
 
 
+def unmatched_groups(devices, groups):
+    return [group for group, pattern in groups
+            if not any(fnmatch.fnmatchcase(device, pattern) for device in devices)]
+
+
 # ---------------------------------------------------------------- estimate
 
 def estimate(figures, devices, path):
@@ -193,6 +199,13 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for group, share in shares.items():
         print(f"group_{group}_pct = {share:.6g}")
+
+    # An extracted cell renumbers its devices, so its groups can find
+    # nothing; their noise then counts under other.
+    missing = unmatched_groups(devices, groups)
+    print(f"groups_unmatched = {len(missing)}")
+    if missing:
+        print("noise_estimate.py: groups that match no device: " + ", ".join(missing), file=sys.stderr)
     return 0
 
 

@@ -404,10 +404,10 @@ N 2700 390 2700 410 {lab=d2}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2700 440 2 0 {name=RD3 model=res_high_po_1p41 L=11 mult=1 spiceprefix=X}
 N 2700 470 2700 490 {lab=d3}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2700 520 2 0 {name=RD4 model=res_high_po_1p41 L=11 mult=1 spiceprefix=X}
-N 2700 550 2700 570 {lab=d4}
+N 2700 550 2700 570 {lab=vsum}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2700 600 2 0 {name=RD5 model=res_high_po_1p41 L=11 mult=1 spiceprefix=X}
-N 2700 630 2700 640 {lab=vsum}
-N 2700 640 2700 650 {lab=vsum}
+N 2700 630 2700 640 {lab=d5}
+N 2700 640 2700 650 {lab=d5}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2700 680 2 0 {name=RD6 model=res_high_po_1p41 L=11 mult=1 spiceprefix=X}
 N 2700 710 2700 720 {lab=vcmi}
 N 2700 720 2700 730 {lab=vcmi}
@@ -445,15 +445,16 @@ T {MDT and MDB, series switches,
 RD, 2.5 kOhm units, wide
 for matching} 2400 160 0 0 0.25 0.25 {layer=8}
 
-N 2700 640 2860 640 {lab=vsum}
-N 2860 640 2960 640 {lab=vsum}
-N 2960 640 3060 640 {lab=vsum}
-C {devices/iopin.sym} 3060 640 0 0 {name=port13 lab=vsum}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 670 2 0 {name=CV2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 700 0 0 {name=l110 lab=avss}
-C {devices/capa.sym} 2960 670 0 0 {name=C5 value=30f}
-C {devices/lab_pin.sym} 2960 700 0 0 {name=l111 lab=avss}
-T {vsum, 7/12 of avdd} 2760 600 0 0 0.25 0.25 {layer=8}
+N 2700 560 2860 560 {lab=vsum}
+N 2860 560 2960 560 {lab=vsum}
+N 2960 560 3060 560 {lab=vsum}
+C {devices/iopin.sym} 3060 560 0 0 {name=port13 lab=vsum}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 590 2 0 {name=CV2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 620 0 0 {name=l110 lab=avss}
+C {devices/capa.sym} 2960 590 0 0 {name=C5 value=30f}
+C {devices/lab_pin.sym} 2960 620 0 0 {name=l111 lab=avss}
+T {vsum, 2/3 of avdd, so the tail keeps its margin
+with the input common mode at vcm + 0.1 V} 2760 500 0 0 0.25 0.25 {layer=8}
 
 N 2700 720 2860 720 {lab=vcmi}
 N 2860 720 2960 720 {lab=vcmi}

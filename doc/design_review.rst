@@ -28,32 +28,35 @@ it. Status is taken from the runs named in section 2.
        the slow 85 C noise at 122 to 131 uV.
      - serious
      - Input pair W.L of 80 um2 in weak inversion, sources and sinks at
-       L = 3 um, 2.5 pF output capacitors, and a gain-2 kick that raises
-       the pair's gm in amplify. The sinks and sources still give n_f
-       near 3.4, so slow 85 C stays about 4 uV over the limit.
+       L = 3 um, 1.5 pF output capacitors and 2 pF more at gains 1 and 2,
+       a gain-2 kick that raises the pair's gm in amplify, and sinks at a
+       higher Vds,sat (design failures, sections 13 and 17).
      - noise bench: kT/C, .noise total and device-group shares, at
-       typical and slow 85 C. Open at slow 85 C, listed as pending with
-       three recorded attempts (design failures, section 13).
+       typical and slow_hot; met at both in the CI run named in the
+       README. With the extracted core the OTA device groups are not
+       found (see R15).
    * - R2
      - Gain-1 phase margin of 49 to 59 degrees at slow.
      - serious
-     - PMOS cascodes at L = 0.5 um, 2.5 pF output capacitors, gain-1
-       kick lowers the tail in amplify.
+     - PMOS cascodes at L = 0.6 um, 1.5 pF output capacitors and 2 pF
+       more at gain 1. The gain-1 kick now raises the tail, since the
+       margin allows it and settling is faster (design failures, section
+       20).
      - stability bench at gain 1, every corner, with the folding pole and
        the crossover.
    * - R3
      - Folding sources of 130 uA under a kicked tail starve a cascode in
        the judged sample.
      - serious
-     - Sources of 190 uA per side. The gain-8 kick raises the tail to
-       about 160 uA in amplify, just above the 1.2 times rule, so the
-       minimum cascode current in that phase must still be printed.
-     - settle prints the smallest PMOS cascode current of each side from
-       the start of the judged amplify phase to the sample, the largest
-       tail current there and their ratio; wake prints the same over the
-       first amplify phase after each ready. In the CI run named in the
-       README the ratio is 0.32 to 0.54 against the review's 0.2, at
-       every corner, at gains 2 and 8 and over the mismatch samples.
+     - Sources of 310 uA per side. The gain-2 kick raises the tail to
+       259 uA at fast, so the sources are 1.2 times the largest amplify
+       tail to within 0.5%.
+     - Device probes run on the schematic only (R15): ``make probes``
+       prints the smallest PMOS cascode current of each side in the
+       judged settle phase and in the first amplify phase after each
+       ready, the largest tail current there and their ratio. At fast,
+       gain 2, the ratio is 0.30 against the review's 0.2
+       (``signoff sim ... settle_probes --corner fast --schematic``).
    * - R4
      - A gain change in mid-amplify or a skewed pin change reaches a
        sample taken with ready high.
@@ -88,17 +91,18 @@ it. Status is taken from the runs named in section 2.
        at slow.
      - moderate
      - Summing nodes reset to vsum, 7/12 of avdd (vcm + 0.15 V at 1.8 V).
-     - open: the crossing runs at v_in,cm = vcm +- 0.1 V are not run yet.
+     - settle_cm at slow and slow_hot with v_in,cm = vcm +- 0.1 V at gains
+       1 and 2, in ``make crossings`` (doc/crossings.rst). settle prints
+       the tail node voltage at 80 ns and settle_probes its margin.
    * - R9
      - The output stack cannot swing 0.4 V per side at 1.62 V.
      - moderate
      - Vds,sat of the four output-stack devices about 0.13 V at typical.
        Analog gates are lvt, so the sampled input settles at slow.
-     - ota_dc prints the gain at +-0.4 V per side; settle prints Vds,
-       Vds,sat and Vds - Vds,sat of the four output-stack devices at
-       80 ns. In the CI run the smallest margin is 69 mV (the NMOS
-       cascode at slow), and at slow the largest Vds,sat is 0.127 V (the
-       folding source), under the review's 0.155 V.
+     - ota_dc prints the gain at +-0.4 V per side; settle prints the Vds
+       of the four output-stack devices at 80 ns from node voltages, and
+       settle_probes their Vds,sat and margins on the schematic. See R13
+       for the slow_hot figures.
    * - R10
      - The kicked lines open half a kick off and take 20 to 37 cycles to
        settle.
@@ -114,15 +118,64 @@ it. Status is taken from the runs named in section 2.
      - A line sized to 1.0 us at the corners gives 0.95 us with low
        resistors at -20 C.
      - moderate
-     - Tail line about 1 MOhm and sink line about 0.4 MOhm against about
-       3 pF and 10 pF of gate, an estimate of 3 to 4 us.
-     - open: the crossing run at res low, cap low, -20 C is not run yet.
+     - Tail line about 1 MOhm and sink line about 0.4 MOhm against the
+       gate and varactor capacitance of each line.
+     - line_tau bench (each line's decay after a step of its kick
+       plates), in ``make crossings`` at res and cap low, -20 C
+       (doc/crossings.rst).
    * - R12
      - The lowest gm is at the fast corner, and the CMFB adds 0.3 pF.
      - moderate
      - gm of the pair is judged at fast by settle_g2 at every corner.
      - settle bench at every corner; stability bench prints the gain-2
        crossover.
+   * - R13
+     - At ss, 1.62 V, 85 C the stage settled to 0.19% and the NMOS and
+       PMOS cascodes left saturation at the 0.8 V step, while the sinks
+       and sources kept twice their Vds,sat.
+     - serious
+     - A fourth locked corner, slow_hot. The tail is 160 uA, the sources
+       310 uA and the sinks 235 uA per side, the cascodes are wider, and
+       the weak diodes give the sources and sinks about 90 mV over
+       Vds,sat at slow_hot (design failures, sections 17 and 18).
+     - every row at slow_hot in sign-off; settle_probes prints the
+       output-stack margins on the schematic.
+   * - R14
+     - The slow_hot budget cannot close at the plan's gm and C_L,eff.
+     - serious
+     - The budget was written at slow_hot first (design failures,
+       section 17). The measured pair gm in amplify is 1.56 mS at
+       slow_hot, not 2 mS, and settle and noise still hold there.
+     - settle and noise rows at slow_hot.
+   * - R15
+     - Device probes void every bench once the core is extracted.
+     - serious
+     - settle and wake read node voltages only. The layout labels fold1,
+       fold2, sink1, sink2 and tail in its top cell. The device figures
+       moved to settle_probes and wake_probes, which run with
+       --schematic (``make probes``). The noise bench's OTA device groups
+       find no device in the extracted netlist, whose devices are
+       renumbered, so their shares fall into "other"; the total noise
+       is unaffected.
+     - settle, wake and noise run on the extracted core in sign-off.
+   * - R16
+     - Noise is judged only where kT/C is lowest (cap high).
+     - moderate
+     - Noise is run at ss, 1.62 V, 85 C with res and cap low as a
+       crossing.
+     - ``make crossings`` (doc/crossings.rst).
+   * - R17
+     - Planted faults that the named checks cannot catch.
+     - serious
+     - The layout fault moves one input-pair finger's drain to the
+       other folding node, which LVS sees. The circuit fault that must
+       move a model figure waits for the model.
+     - faults of signoff/ota_core.toml and signoff/noasettle.toml.
+   * - R18
+     - CI time with four corners, the extracted core and the model.
+     - moderate
+     - Faults aim at short benches; every deck prints its CPU time.
+     - the CPU-time table of the README and the closing note.
    * - C1
      - A skewed pin change 01 to 10 passes the code 11, and ready rises
        with gs = 11 for a sample at gain 8.

@@ -75,6 +75,15 @@ def test_first_matching_group_wins():
     assert values["group_load_pct"] == 0
 
 
+def test_unmatched_groups_are_counted_and_named():
+    values = figures(CASES / "noise_pair_heavy.txt", "--groups", "gone=*xq*," + GROUPS + ",lost=*xz*")
+    assert values["groups_unmatched"] == 2
+    assert values["group_gone_pct"] == 0
+    result = run(CASES / "noise_pair_heavy.txt", "--groups", "gone=*xq*," + GROUPS + ",lost=*xz*")
+    assert "gone, lost" in result.stderr
+    assert figures(CASES / "noise_pair_heavy.txt", "--groups", GROUPS)["groups_unmatched"] == 0
+
+
 def test_generators_are_not_counted_twice():
     values = figures(CASES / "noise_ktc_2p.txt", "--groups", "nfet=*nfet*")
     assert values["group_nfet_pct"] == pytest.approx(64.0, abs=1e-3)

@@ -93,24 +93,50 @@ the schematic netlists of this commit.
 At gain 1 the kick lowers the tail in amplify for phase margin, so it is a
 little slower there; at gains 2 to 8 it shortens settling by 26 to 37%.
 
+### OTA core layout
+
+The OTA core is drawn by one Magic script, layout/ota_core.tcl, from the
+kit's device generators: the input pair as an ABBA common centroid with
+dummies, the tail, sources, sinks and cascodes as interleaved arrays each
+in its own tap ring, the sixteen kick varactors in one row by line, and
+the four output MIMs over the source rows. The block is 168 x 267 um.
+Sign-off simulates its capacitance extraction in every bench of the
+stage, with the other cells as schematics. The picture below is made by
+`make layout-png`.
+
+![ota_core layout](doc/ota_core_layout.png)
+
+`make layout` runs `signoff run signoff/ota_core.toml` on it: KLayout DRC
+is clean, LVS matches, and the core alone has 68.1 to 71.1 dB of DC gain
+over the four corners (the CI run named above). Magic's full rules flag the gate of each of the
+sixteen cap_var_lvt varactors under licon.16 ("all taps must be
+contacted"). A lone varactor from the kit's own generator gives the same
+marker, so that item stays open on the pending list as a tool row.
+
 ## 3 Use
 
 The main job runs the whole stage at one corner, supply, temperature and
 gain (defaults: tt, 1.8 V, 27 C, gain 2) and prints its settling figures.
+It runs the settle bench through `signoff sim` with the sign-off
+configuration, so it reads the same models and the same drawn core as
+sign-off. CORNER=tt maps to the typical corner, ff to fast, and ss to
+slow, or to slow_hot above 27 C.
 
 ```
 make sim                                   # tt, 1.8 V, 27 C, gain 2
 make sim CORNER=ss VDD=1.62 TEMP=-20 GAIN=2
 make wake CORNER=ff TEMP=85                # power-down and wake with the sequencer
+make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schematic only
 make cffc                                  # settling with and without the kick, gains 1 to 8
+make layout                                # draws ota_core, runs its DRC, LVS and extraction
+make crossings                             # shortest benches between the corners, outside CI
 make test                                  # builds everything, runs the tests and sign-off
 ```
 
 `make test` is the project's test command and the one that CI runs. It
-checks that the schematics match their sources, builds the netlists from
-the schematics with xschem, builds the co-simulated sequencer, runs the
-logic and Python tests, and then runs `signoff run` on each configuration
-in signoff/.
+builds the netlists from the schematics with xschem, draws the OTA core
+with Magic, builds the co-simulated sequencer, runs the logic and Python
+tests, and then runs `signoff run` on each configuration in signoff/.
 
 ## 4 Pins
 
@@ -135,6 +161,10 @@ fallen and risen again, and the new code must be held on g1 and g0 until
 then. Ready falls on the third p1 edge after the pins change, so up to three
 amplify phases after a change still run at the old gain with ready high.
 The first sample at the new gain is the first one after ready rises.
+Ready rises two p1 cycles after the bias hold ends, on a wake and after a
+gain change, so the common-mode feedback has removed the output common
+mode that the hold leaves. The wake takes 1.98 us from the release of pd
+when the release just misses a p1 edge.
 
 In power-down the vcm pin stays at avdd/2 through a 6 MOhm string
 (1.5 MOhm seen from the pin), so a driving stage referenced to it keeps
@@ -153,20 +183,24 @@ it uses.
 |---|---|
 | signoff | Sign-off of every row of the specification. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list. |
 | ngspice 45 | Every analog bench, with d_cosim for the sequencer |
-| xschem | Schematics and the netlists that sign-off simulates |
+| xschem | Schematics, the source of every cell, and the netlists that sign-off simulates |
+| Magic | The OTA core's layout, drawn by layout/ota_core.tcl, and its extraction in sign-off |
+| netgen, KLayout | LVS and DRC of the OTA core, run by sign-off |
 | Verilator | The sequencer's co-simulation library (ngspice's vlnggen) and lint |
 | Icarus Verilog | The sequencer's self-checking testbench |
 | Yosys | Synthesis check of the sequencer |
-| Python 3, pytest, NumPy | Generators, measurement scripts and their tests |
+| Python 3, pytest, NumPy | Measurement scripts and their tests |
 
 ## 6 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE source a block (`*.cir`), the xschem schematics and symbols typed out from them, and `generate.py` for the two regular cells |
+| cells/ | One xschem schematic and symbol a block, drawn by hand; the schematic is the source |
+| layout/ | The Magic script that draws ota_core, and the script of its picture |
 | rtl/ | Sequencer and its co-simulation wrapper |
 | benches/ | ngspice testbenches, the clock generator and the measurement scripts |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
 | tests/ | pytest tests, logic testbench, co-simulation smoke test, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | Design review table and the notes on design failures |
-| tools/ | Schematic generator, netlist check, junction areas, stage runner |
+| doc/ | Design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
+| tools/ | README results table |
