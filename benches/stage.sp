@@ -19,8 +19,8 @@ iref  vref iref 10u
 
 * pins
 vpd pd 0 pwl(0 {dvdd} 202n {dvdd} 202.2n 0)
-vg1 g1 0 pwl(0 0 3250n 0 3250.2n {dvdd})
-vg0 g0 0 pwl(0 0 1939.5n 0 1939.7n {dvdd} 3250n {dvdd} 3250.2n 0 4650n 0 4650.2n {dvdd})
+vg1 g1 0 pwl(0 0 3650n 0 3650.2n {dvdd})
+vg0 g0 0 pwl(0 0 2139.5n 0 2139.7n {dvdd} 3650n {dvdd} 3650.2n 0 5150n 0 5150.2n {dvdd})
 
 * phase clocks
 vp1  p1  0 pulse(0 {vdd} 0 0.2n 0.2n 97.6n 200n)
@@ -42,7 +42,7 @@ cl2 outn 0 1p
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(ready) v(gs1) v(gs0)
-tran 0.5n 6000n uic
+tran 0.5n 6800n uic
 let vout = v(outp) - v(outn)
 * the .param is not visible here
 let vid = 0.1

@@ -41,8 +41,7 @@ N 1000 0 1000 60 {lab=vctl}
 N 1000 60 1000 470 {lab=vctl}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=CCN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 N 1000 530 1000 560 {lab=outn}
-T {0.15 pF each, Cs plus Cc
-stays within 0.3 pF a side} 1030 -470 0 0 0.25 0.25 {layer=8}
+T {0.15 pF each} 1030 -470 0 0 0.25 0.25 {layer=8}
 T {matched to CCP} 1030 420 0 0 0.25 0.25 {layer=8}
 
 T {vctl out} 1600 -60 0 0 0.4 0.4 {}
@@ -64,11 +63,12 @@ N 300 -560 300 -510 {lab=outp}
 
 N 300 -450 300 -400 {lab=csp_t}
 N 300 -400 300 -360 {lab=csp_t}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -330 2 0 {name=CSP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -330 2 0 {name=CSP model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
 N 300 -300 300 -240 {lab=csp_b}
 N 300 -240 300 -160 {lab=csp_b}
-T {0.15 pF, halves
-the error each cycle} 320 -300 0 0 0.25 0.25 {layer=8}
+T {0.22 pF, 0.6 of the error each cycle:
+larger clears the common mode that hold
+leaves faster but slows settling at slow_hot} 320 -300 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 220 -130 0 1 {name=M11 model=nfet_01v8_lvt W=0.5 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 -130 2 1 {name=M12 model=pfet_01v8_lvt W=1 L=0.35 nf=1 mult=1 body=avdd spiceprefix=X}
@@ -131,7 +131,7 @@ N 300 60 1000 60 {lab=vctl}
 
 N 300 160 300 240 {lab=csn_b}
 N 300 240 300 300 {lab=csn_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 330 0 0 {name=CSN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 330 0 0 {name=CSN model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
 N 300 360 300 400 {lab=csn_t}
 N 300 400 300 450 {lab=csn_t}
 T {matched to CSP} 320 270 0 0 0.25 0.25 {layer=8}

@@ -306,3 +306,75 @@ and the sink line's from those that fall. ``make cffc`` at typical then
 gives 39.3 ns with the kick against 43.5 ns without, and the phase
 margin at slow is 77 degrees.
 
+
+21 Settling slower on the extracted core
+=========================================
+
+With the OTA core drawn, the settle bench at slow_hot gave 0.059%
+against 0.030% on the schematic. The extraction adds about 450 fF to each
+folding node and about 420 fF to each output, where the schematic had
+estimated 30 and 40 fF. On the folding nodes most of it was metal2 over
+the four source rows, and on the outputs most of it comes from the MIMs
+over those rows, whose bottom plates face the outputs. The folding
+sources now drain on the middle contact column of each unit and the
+folding-node tracks are at minimum width, which takes the folding nodes
+to about 345 fF and the folding pole at slow from 168 to 187 MHz. The
+gain-2 kick is 24 and 18 um per half, which raises the amplify tail to
+259 uA at fast, and settling on the extracted core at slow_hot is then
+0.048%. Section 22 brought it to 0.041%. Turning the MIMs so that their
+bottom plates face avss, or moving them off the source rows, is the next
+step, and has not been tried.
+
+22 Input common mode 0.1 V above vcm at slow_hot
+=================================================
+
+The crossing run of the settle bench with the input common mode at
+vcm + 0.1 V gave 0.076% at slow_hot, gain 2, on the extracted core,
+against 0.041% at vcm - 0.1 V. Charge conservation in amplify lowers the
+summing nodes by about 68 mV for that input, and the tail kept 216 mV of
+Vds against a Vds,sat near 178 mV. vsum now sits at 2/3 of avdd (one
+divider unit higher), and the same run gives 0.047% with the tail at
+310 mV.
+
+23 First sample after wake against the CMFB speed
+==================================================
+
+With ready one cycle after hold, the first sample after a wake was up to
+0.3% off at slow, and the cycle-by-cycle error followed the output common
+mode. While hold ties the outputs to vcmi, the OTA's imbalance between the
+sources and the sinks plus the tail drags vcmi (1.2 to 1.7 V at slow and
+fast), and the CMFB capacitors are preset to that level. After hold the
+output common mode then relaxes by about half its error per cycle, and
+the differential gain moves with it, because the stack has little margin
+at 1.62 V. Three changes were kept. Ready now rises two cycles after hold
+drops, so the wake takes 1.98 us. The CMFB's refreshed capacitors are
+0.22 pF (0.15 pF before), which takes 0.6 of the error each cycle. The
+sinks are 23.5 units, which balances hold at both slow corners. The
+attempts that were measured, on the extracted core, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Refreshed capacitor, hold
+     - Settle, slow_hot (%)
+     - Wake error, worst corner (%)
+   * - 0.15 pF
+     - 0.041
+     - 0.061 (fast)
+   * - 0.29 pF
+     - 0.061
+     - 0.029 (fast)
+   * - 0.22 pF
+     - 0.049
+     - 0.041 (fast)
+   * - 0.22 pF, and a 10 kOhm divider on vcmi while byp is closed
+     - 0.049
+     - 0.053 (slow_hot)
+   * - 0.15 pF, and the same divider
+     - 0.038
+     - 0.071 (slow_hot)
+
+The kept design (0.22 pF, no hold divider) meets both rows with little
+margin. A common-mode feedback that keeps running while hold is high,
+so that the preset does not depend on the balance of three mirrors, is
+the structural fix and has not been built.
