@@ -176,8 +176,8 @@ T {gain 1, plates on ks1a and ks1b, the drivers
 that rise in amplify, so the tail rises as well} 200 10 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_var_lvt.sym} 220 90 0 0 {name=KT1A model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
 C {sky130_fd_pr/cap_var_lvt.sym} 400 90 0 0 {name=KT1B model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
-T {gain 2, raises the tail to at most 259 uA
-(fast), near 1/1.2 of the 310 uA sources} 600 10 0 0 0.25 0.25 {layer=8}
+T {gain 2, raises the tail to 262 uA at fast,
+the 310 uA sources are 1.18 times that} 600 10 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_var_lvt.sym} 620 90 0 0 {name=KT2A model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
 C {sky130_fd_pr/cap_var_lvt.sym} 800 90 0 0 {name=KT2B model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
 T {gain 4} 1000 30 0 0 0.25 0.25 {layer=8}

@@ -320,7 +320,7 @@ sources now drain on the middle contact column of each unit and the
 folding-node tracks are at minimum width, which takes the folding nodes
 to about 345 fF and the folding pole at slow from 168 to 187 MHz. The
 gain-2 kick is 24 and 18 um per half, which raises the amplify tail to
-259 uA at fast, and settling on the extracted core at slow_hot is then
+about 260 uA at fast, and settling on the extracted core at slow_hot is then
 0.048%. Section 22 brought it to 0.041%. Turning the MIMs so that their
 bottom plates face avss, or moving them off the source rows, is the next
 step, and has not been tried.

@@ -49,14 +49,15 @@ it. Status is taken from the runs named in section 2.
        the judged sample.
      - serious
      - Sources of 310 uA per side. The gain-2 kick raises the tail to
-       259 uA at fast, so the sources are 1.2 times the largest amplify
-       tail to within 0.5%.
+       262 uA at fast, so the sources are 1.18 times the largest amplify
+       tail, just under the plan's 1.2.
      - Device probes run on the schematic only (R15): ``make probes``
        prints the smallest PMOS cascode current of each side in the
        judged settle phase and in the first amplify phase after each
        ready, the largest tail current there and their ratio. At fast,
-       gain 2, the ratio is 0.30 against the review's 0.2
-       (``signoff sim ... settle_probes --corner fast --schematic``).
+       gain 2, the ratio is 0.29 against the review's 0.2, and 0.50 at
+       slow_hot (``signoff sim ... settle_probes --schematic`` on commit
+       7093139).
    * - R4
      - A gain change in mid-amplify or a skewed pin change reaches a
        sample taken with ready high.
@@ -139,7 +140,9 @@ it. Status is taken from the runs named in section 2.
        the weak diodes give the sources and sinks about 90 mV over
        Vds,sat at slow_hot (design failures, sections 17 and 18).
      - every row at slow_hot in sign-off; settle_probes prints the
-       output-stack margins on the schematic.
+       output-stack margins on the schematic. At slow_hot, gain 2, 80 ns
+       into amplify, they are 85 mV (source), 63 mV (PMOS cascode),
+       11 mV (NMOS cascode) and 90 mV (sink) on commit 7093139.
    * - R14
      - The slow_hot budget cannot close at the plan's gm and C_L,eff.
      - serious
@@ -207,7 +210,10 @@ it. Status is taken from the runs named in section 2.
 2 Runs
 ======
 
-The settle, stage and wake figures at typical come from
-``signoff sim signoff/noasettle.toml BENCH --corner typical`` on the
-schematic netlists. The results table of the README comes from the CI
-run named there.
+The results table of the README comes from the CI run named there,
+with ota_core simulated from its extracted layout. The crossing figures
+come from ``make crossings`` on the same commit (doc/crossings.rst).
+The device figures of R3 and R13 come from ``signoff sim
+signoff/noasettle.toml settle_probes --schematic`` at the corner named,
+and the attempts of R13, R14 and the first sample after wake are in the
+design failures, sections 17 to 23.

@@ -64,9 +64,10 @@ def cpu_times(folder):
 def section(table, times, run_name):
     lines = [START, "",
              f"The table below is the specification's rows as judged by `{run_name}`. "
-             "The status of each row says whether its figures come from the schematic netlists "
-             "or from the extracted OTA core with the other cells as schematics, "
-             "and the corner named is where the worst value was found.", ""]
+             "Every bench of that run simulates ota_core from its extracted layout "
+             "(capacitance only) and the other four cells from their schematics. "
+             "Sign-off's status column reads 'on the schematic' for these rows all the same. "
+             "The corner named is where the worst value was found.", ""]
     lines += table
     lines += ["", "The CPU time of each bench, from the same run, is given in the next table "
               "(one ngspice thread a run).", "",

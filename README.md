@@ -30,49 +30,64 @@ transistor-level xschem cell, and the analog top `pga` only wires them.
 
 <!-- results: typed out by tools/results_table.py, do not edit -->
 
-The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 74dd05d (2026-12-25), signoff run signoff/noasettle.toml`. Every figure comes from the schematic netlists (nothing is drawn yet), and the corner named is where the worst value was found.
+The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 7093139 (2026-12-25), signoff run signoff/noasettle.toml`. Every bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.025993 | % | slow gain=2 | 0.0067062 | 0.025993 | met on the schematic |
-| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.021097 | % | typical gain=2 sample 7 | 0.00027513 | 0.021097 | met on the schematic |
-| OTA open-loop DC gain | at least 66 | 69.939 | dB | slow | 69.939 | 73.379 | met on the schematic |
-| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -72.348 | dBc | slow gain=2 | -97.316 | -72.348 | met on the schematic |
-| THD at gain 2 over mismatch samples | at most -66 | -88.323 | dBc | typical gain=2 sample 2 | -89.183 | -88.323 | met on the schematic |
-| Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 116.1 | uV | typical gain=2 | 116.1 | 116.1 | met on the schematic |
-| Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 124.43 | uV | slow gain=2 temp=85 | 124.43 | 124.43 | missed on the schematic |
-| From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.7774 | us | typical gain=2 | 1.7774 | 1.7774 | met on the schematic |
-| Error of that first sample against the settled output, held input | at most 0.05 | 0.015048 | % | slow gain=2 | 0.0013513 | 0.015048 | met on the schematic |
-| Average supply current while amplifying, worst gain | at most 1.2 | 0.64471 | mA | typical | 0.64471 | 0.64471 | met on the schematic |
-| Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36689 | uA | fast | 0.36689 | 0.36689 | met on the schematic |
-| Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 2.1272 | % | typical | 2.1272 | 2.1272 | met on the schematic |
-| The same function check at every corner | at most 5 | 2.7512 | % | slow | 2.1272 | 2.7512 | met on the schematic |
-| Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 80.846 | deg | slow gain=1 | 80.846 | 83.967 | met on the schematic |
-| Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 100.42 | deg | fast gain=1 | 100.42 | 114 | met on the schematic |
+| Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.049071 | % | slow_hot gain=2 | 0.0018402 | 0.049071 | met on the schematic |
+| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.0085435 | % | typical gain=2 sample 8 | 0.00017529 | 0.0085435 | met on the schematic |
+| OTA open-loop DC gain | at least 66 | 66.603 | dB | slow_hot | 66.603 | 69.525 | met on the schematic |
+| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.534 | dBc | slow gain=2 | -98.157 | -71.534 | met on the schematic |
+| THD at gain 2 over mismatch samples | at most -66 | -88.4 | dBc | typical gain=2 sample 3 | -89.463 | -88.4 | met on the schematic |
+| Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.59 | uV | typical gain=2 | 109.59 | 109.59 | met on the schematic |
+| Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.17 | uV | slow_hot gain=2 | 116.17 | 116.17 | met on the schematic |
+| From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | 1.9774 | 1.9774 | met on the schematic |
+| Error of that first sample against the settled output, held input | at most 0.05 | 0.040872 | % | fast gain=2 | 0.024659 | 0.040872 | met on the schematic |
+| Average supply current while amplifying, worst gain | at most 1.2 | 0.9724 | mA | typical | 0.9724 | 0.9724 | met on the schematic |
+| Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36752 | uA | fast | 0.36752 | 0.36752 | met on the schematic |
+| Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.6916 | % | typical | 1.6916 | 1.6916 | met on the schematic |
+| The same function check at every corner | at most 5 | 4.3438 | % | slow_hot | 1.6916 | 4.3438 | met on the schematic |
+| Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.387 | deg | slow gain=1 | 77.387 | 81.233 | met on the schematic |
+| Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.45 | deg | typical gain=1 | 109.45 | 112.55 | met on the schematic |
 | Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 |  | % of step |  |  |  | not measured |
 | Self-checking sequencer bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Settling error at gain 8, 0.8 V differential step | at most 0.05 | 2.5163 | % | slow gain=8 | 1.7538 | 2.5163 | missed on the schematic (stretch) |
+| Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.5125 | % | slow_hot gain=8 | 1.0921 | 3.5125 | missed on the schematic (stretch) |
 | Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 |  | dB |  |  |  | not measured (stretch) |
 
 The CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| active | 1 | 53 | 53 |
-| noise | 2 | 21 | 40 |
-| ota_dc | 3 | 25 | 64 |
-| powerdown | 1 | 49 | 49 |
-| settle | 14 | 36 | 419 |
-| stability | 3 | 54 | 139 |
-| stage | 3 | 106 | 307 |
-| thd | 7 | 232 | 1443 |
-| wake | 3 | 91 | 245 |
+| active | 1 | 93 | 93 |
+| noise | 2 | 45 | 83 |
+| ota_dc | 4 | 81 | 302 |
+| powerdown | 1 | 80 | 80 |
+| settle | 16 | 104 | 1309 |
+| stability | 4 | 93 | 322 |
+| stage | 4 | 248 | 918 |
+| thd | 8 | 444 | 3329 |
+| wake | 4 | 206 | 679 |
 
 <!-- results end -->
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at six points between
+the locked corners (low supply when warm, the fast process at low supply
+and when cold, low passives when cold and when warm) and the settle
+bench with the input common mode at vcm +- 0.1 V. In its run on commit
+7093139 every point met settling at gain 2 (0.026% at worst), the OTA
+gain (66.8 dB), both phase margins and the wake time, and both kicked
+lines kept a time constant of at least 2.9 us. Three cases fail and are
+on the pending list: the first sample after wake at 1.62 V and 85 C
+(0.117% at ff, 0.066% at tt, 0.052% at ss with low passives), the noise
+at tt, 1.62 V, 85 C (121.8 uV) and at ss, 1.62 V, 85 C with low passives
+(131.0 uV), and settling at slow_hot with the input common mode 0.1 V
+above vcm (0.056%). doc/crossings.rst has every figure.
 
 ### Effect of the clock-feedthrough compensation
 
@@ -81,17 +96,17 @@ tied at their sampling levels, from the same clocks and input, and prints
 the time from the start of a 500 ns amplify phase until each output stays
 within 0.05% of its own final value. These are reported figures, not rows
 of the specification. They come from `make cffc` at tt, 1.8 V and 27 C on
-the schematic netlists of this commit.
+commit 7093139, with ota_core extracted.
 
 | Gain | With the kick (ns) | Plates static (ns) |
 |---|---|---|
-| 1 | 59.6 | 55.1 |
-| 2 | 68.3 | 92.9 |
-| 4 | 89.2 | 122.6 |
-| 8 | 140.7 | 223.8 |
+| 1 | 43.3 | 47.6 |
+| 2 | 53.7 | 79.7 |
+| 4 | 76.3 | 91.7 |
+| 8 | 130.9 | 171.8 |
 
-At gain 1 the kick lowers the tail in amplify for phase margin, so it is a
-little slower there; at gains 2 to 8 it shortens settling by 26 to 37%.
+The kick raises the tail in amplify at every gain and shortens settling
+by 9% at gain 1 and by 17 to 33% at gains 2 to 8.
 
 ### OTA core layout
 
