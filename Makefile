@@ -64,12 +64,12 @@ crossings: netlist cosim
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
 	signoff sim $(CROSSINGS) settle ota_dc stability wake line_tau --corner $(CROSSING_CORNERS) \
-	  --samples 0 --out $(BUILD)/crossings/corners | tee $(BUILD)/crossings/corners.log || status=1; \
+	  --samples 0 --out $(BUILD)/crossings/corners > $(BUILD)/crossings/corners.log 2>&1 || status=1; \
 	signoff sim $(CROSSINGS) noise --corner ss_1v62_85_low,tt_1v62_85 --at gain=2 \
-	  --out $(BUILD)/crossings/noise | tee $(BUILD)/crossings/noise.log || status=1; \
+	  --out $(BUILD)/crossings/noise > $(BUILD)/crossings/noise.log 2>&1 || status=1; \
 	signoff sim $(CROSSINGS) settle_cm --corner slow,slow_hot --at gain=1,2 --at vin_cm=-0.1,0.1 \
-	  --out $(BUILD)/crossings/input_cm | tee $(BUILD)/crossings/input_cm.log || status=1; \
-	cat $(BUILD)/crossings/*.log > $(BUILD)/crossings/summary.txt; \
+	  --out $(BUILD)/crossings/input_cm > $(BUILD)/crossings/input_cm.log 2>&1 || status=1; \
+	cat $(BUILD)/crossings/*.log | tee $(BUILD)/crossings/summary.txt; \
 	for log in $(BUILD)/crossings/*/spec/*/*/run.log; do \
 	  echo "== $$log"; grep -E '^[a-z_0-9]+ = ' $$log; \
 	done > $(BUILD)/crossings/figures.txt; \
