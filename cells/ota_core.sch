@@ -131,9 +131,9 @@ N 1000 -240 1000 -170 {lab=tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 -140 0 0 {name=MT model=nfet_01v8 W=160 L=3 nf=16 mult=1 body=avss spiceprefix=X}
 N 1000 -110 1000 -80 {lab=avss}
 T {MT, 16 units of the line reference,
-160 uA, near 2 mS per input device
+160 uA, about 1.6 mS per input device
 in amplify at slow_hot} 960 -65 0 0 0.25 0.25 {layer=8}
-T {MNC1 and MNC2, Vds,sat near 0.11 V at 220 uA
+T {MNC1 and MNC2, Vds,sat near 0.11 V at 235 uA
 at slow_hot, margin at the 0.41 V low output
 MK1 and MK2, 23.5 units of 10 um at L 3 um, the
 high Vds,sat lowers their gm and their noise;

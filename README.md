@@ -122,11 +122,12 @@ stage, with the other cells as schematics. The picture below is made by
 ![ota_core layout](doc/ota_core_layout.png)
 
 `make layout` runs `signoff run signoff/ota_core.toml` on it: KLayout DRC
-is clean, LVS matches, and the core alone has 68.1 to 71.1 dB of DC gain
-over the four corners (the CI run named above). Magic's full rules flag the gate of each of the
-sixteen cap_var_lvt varactors under licon.16 ("all taps must be
-contacted"). A lone varactor from the kit's own generator gives the same
-marker, so that item stays open on the pending list as a tool row.
+is clean, LVS matches, and the core alone has 68.5 to 71.6 dB of DC gain
+over the four corners (the CI run named above). Magic's full rules flag
+the gate of each of the sixteen cap_var_lvt varactors under licon.16
+("all taps must be contacted"). A lone varactor drawn by the kit's own
+generator gave the same marker in a run made while the core was drawn,
+so that item stays open on the pending list as a tool row.
 
 ## 3 Use
 
