@@ -25,7 +25,9 @@ module seq (
     localparam int N_BIAS     = 4;
     localparam int N_GAIN     = 2;
     localparam int N_OPEN     = 2;
-    localparam int COUNT_BITS = $clog2((N_BIAS > N_GAIN ? N_BIAS : N_GAIN) + 1);
+    localparam int N_LONGEST  = N_BIAS > N_GAIN ? (N_BIAS > N_OPEN ? N_BIAS : N_OPEN)
+                                                : (N_GAIN > N_OPEN ? N_GAIN : N_OPEN);
+    localparam int COUNT_BITS = $clog2(N_LONGEST + 1);
 
     localparam logic [COUNT_BITS-1:0] BIAS_LAST = COUNT_BITS'(N_BIAS - 1);
     localparam logic [COUNT_BITS-1:0] GAIN_LAST = COUNT_BITS'(N_GAIN - 1);
