@@ -49,6 +49,8 @@ echo "vout_cm80 = $&vcm80"
 echo "kick_tail_mv = $&kick_tail_mv"
 echo "kick_sink_mv = $&kick_sink_mv"
 echo "line_drift_mv = $&line_drift_mv"
+echo "tail_amp_v = $&tail_amp"
+echo "sink_amp_v = $&sink_amp"
 echo "vds_source_mv = $&vds_source_mv"
 echo "vds_pcascode_mv = $&vds_pcascode_mv"
 echo "vds_ncascode_mv = $&vds_ncascode_mv"
