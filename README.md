@@ -205,6 +205,7 @@ it uses.
 | Verilator | The sequencer's co-simulation library (ngspice's vlnggen) and lint |
 | Icarus Verilog | The sequencer's self-checking testbench |
 | Yosys | Synthesis check of the sequencer |
+| OpenROAD-flow-scripts | The sequencer through synthesis, placement, routing and KLayout DRC on sky130hd (`make flow`) |
 | Python 3, pytest, NumPy | Measurement scripts and their tests |
 
 ## 6 Layout of the project
@@ -214,6 +215,7 @@ it uses.
 | cells/ | One xschem schematic and symbol a block, drawn by hand; the schematic is the source |
 | layout/ | The Magic script that draws ota_core, and the script of its picture |
 | rtl/ | Sequencer and its co-simulation wrapper |
+| flow/ | The sequencer's OpenROAD flow: configuration, constraints and the script of its figures |
 | benches/ | ngspice testbenches, the clock generator and the measurement scripts |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
