@@ -108,13 +108,13 @@ def read_figures(lines, needed, name):
 
 # ---------------------------------------------------------------- table
 
-LOOP_FIGURES = ("pm_deg", "fc_mhz", "beta", "gm_ms", "slew_up_ua", "slew_down_ua",
-                "c_sample_pf", "tail_amp_v", "sink_amp_v")
 SWING_FIGURES = {"gain_m800": "gain_m400_db", "gain_m500": "gain_m250_db", "gain_0": "gain_db",
                  "gain_p500": "gain_p250_db", "gain_p800": "gain_p400_db"}
+LOOP_FIGURES = ("pm_deg", "fc_mhz", "beta", "gm_ms", "slew_up_ua", "slew_down_ua",
+                "c_sample_pf", "tail_amp_v", "sink_amp_v") + tuple(SWING_FIGURES.values())
 
 
-def build_table(step, swing, loops, env):
+def build_table(step, loops, env):
     """Rows of the model table, name and value, from the block figures."""
     beta2 = loops[2]["beta"]
     c_sample = 1e-12 * loops[2]["c_sample_pf"]
@@ -133,8 +133,9 @@ def build_table(step, swing, loops, env):
             (f"gm_g{gain}", 1e-3 * loop["gm_ms"]),
             (f"slew_g{gain}", 1e-6 * 0.5 * (abs(loop["slew_up_ua"]) + abs(loop["slew_down_ua"]))),
         ]
+    # gain against swing at the judged phase's bias
     for name, figure in SWING_FIGURES.items():
-        rows.append((name, 10 ** (swing[figure] / 20)))
+        rows.append((name, 10 ** (loops[2][figure] / 20)))
     return rows
 
 
@@ -183,28 +184,25 @@ def main():
     with open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    # Transistor step, OTA swing and the loops
+    # Transistor step and the loops
     # The gain-2 loop is taken at the line levels of the judged phase of
     # the step, so that both see one bias.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
             "step": pool.submit(run_deck, "benches/settle.sp", "step", {"gain": 2}, env,
                                 ("err_pct", "vout_final", "vout_cm80", "tail_amp_v", "sink_amp_v")),
-            "swing": pool.submit(run_deck, "benches/ota_dc.sp", "swing", {}, env,
-                                 tuple(SWING_FIGURES.values())),
         }
         for gain in (1, 4, 8):
             jobs[gain] = pool.submit(run_deck, "benches/model_loop.sp", f"loop_g{gain}",
                                      {"gain": gain}, env, LOOP_FIGURES)
         step = jobs["step"].result()
         loops = {gain: jobs[gain].result() for gain in (1, 4, 8)}
-        swing = jobs["swing"].result()
     loops[2] = run_deck("benches/model_loop.sp", "loop_g2",
                         {"gain": 2, "line_tail": step["tail_amp_v"], "line_sink": step["sink_amp_v"]},
                         env, LOOP_FIGURES)
 
     table = os.path.join(env["SIGNOFF_DIR"], "model.tbl")
-    write_table(build_table(step, swing, loops, env), table, env)
+    write_table(build_table(step, loops, env), table, env)
 
     # Model on the settle bench's step, noise off
     binary = compile_model("model/model_step_tb.sv", env)
@@ -233,7 +231,7 @@ def main():
     print(f"slew_g2_ua = {0.5 * (abs(loop2['slew_up_ua']) + abs(loop2['slew_down_ua'])):.6g}")
     print(f"fc_g2_mhz = {loop2['fc_mhz']:.6g}")
     print(f"pm_g2_deg = {loop2['pm_deg']:.6g}")
-    print(f"ota_gain_db = {swing['gain_db']:.6g}")
+    print(f"ota_gain_db = {loop2['gain_db']:.6g}")
     for gain in GAINS:
         loop = loops[gain]
         wc = 2 * math.pi * 1e6 * loop["fc_mhz"]

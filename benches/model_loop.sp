@@ -6,8 +6,8 @@
 * measured amplify level. Each figure below is of that bias.
 *
 * The loop is broken at the OTA inputs as in the stability bench, and
-* the same voltage injection run gives the OTA's gain and the feedback
-* factor. The transconductance is the differential output current into
+* the same voltage injection run gives the feedback factor, and a servo on the summing nodes sets the output for the gain
+* against swing, as in the OTA gain bench. The transconductance is the differential output current into
 * an AC short at 1 MHz, and the slew current that into the settled
 * output levels with the input pair fully steered.
 * ------------------------------------------------------------------
@@ -88,8 +88,9 @@ lsw   mid   node lpath
 .ends
 .model lpath l ind={lbench}
 bsrvc nsrvc  0 v = v(bp1) + (v(outp) + v(outn)) / 2 - v(vcm)
-bsrvp nsrvp  0 v = v(vsum) + (v(outp) - v(outn)) / 2
-bsrvn nsrvn  0 v = v(vsum) - (v(outp) - v(outn)) / 2
+bsrvp nsrvp  0 v = v(vsum) + (v(outp) - v(outn) - v(target)) / 2
+bsrvn nsrvn  0 v = v(vsum) - (v(outp) - v(outn) - v(target)) / 2
+vtgt  target 0 dc 0 ac 0
 xsrvc vctl   nsrvc dcpath
 xsrvp sump   nsrvp dcpath
 xsrvn sumn   nsrvn dcpath
@@ -174,23 +175,20 @@ let outn_op = {$op_plot}.v(outn)
 alter @vbrkp[acmag] = 1
 alter @vbrkn[acmag] = 1
 alter @vbrkn[acphase] = 180
-ac dec 40 10k 10g
+ac dec 20 100k 3g
 set v_plot = $curplot
 let tv = -(v(sump) - v(sumn)) / (v(gp) - v(gn))
-let ota = (v(outp) - v(outn)) / (v(gp) - v(gn))
 let beta_f = mag((v(sump) - v(sumn)) / (v(outp) - v(outn)))
 let tv_mag = mag(tv)
 let tv_deg = 180 / pi * ph(tv)
 meas ac fc_vinj when tv_mag=1 fall=1
-meas ac beta find beta_f at=100k
-let ota_mag = mag(ota)
-meas ac ota_gain find ota_mag at=10k
+meas ac beta find beta_f at=300k
 alter @vbrkp[acmag] = 0
 alter @vbrkn[acmag] = 0
 alter @ibrkp[acmag] = 1
 alter @ibrkn[acmag] = 1
 alter @ibrkn[acphase] = 180
-ac dec 40 10k 10g
+ac dec 20 100k 3g
 set i_plot = $curplot
 alter @ibrkp[acmag] = 0
 alter @ibrkn[acmag] = 0
@@ -243,13 +241,38 @@ ac lin 1 1meg 1meg
 set cap_plot = $curplot
 let c_here = mag(i(vcapp)) / (2 * pi * 1meg)
 
+* ---------------------------------------------------- gain against swing
+* As in the OTA gain bench: the servo sets the differential output to
+* each target, and the gain is taken at 1 Hz. Targets are differential.
+alter rhldp = 1e15
+alter rhldn = 1e15
+alter vbrkp dc = 0
+alter vbrkn dc = 0
+setplot const
+let gains = vector(5)
+let k = 0
+alter @vtgt[acmag] = 1
+foreach level 0 0.5 -0.5 0.8 -0.8
+  alter vtgt dc = $level
+  ac lin 1 1 1
+  let gain_here = mag((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+  set swing_plot = $curplot
+  setplot const
+  let gains[k] = {$swing_plot}.gain_here
+  let k = k + 1
+end
+let gain_db      = db(gains[0])
+let gain_p250_db = db(gains[1])
+let gain_m250_db = db(gains[2])
+let gain_p400_db = db(gains[3])
+let gain_m400_db = db(gains[4])
+
 * ---------------------------------------------------- figures
 setplot const
 let pm_deg      = 180 + {$i_plot}.ph_dm
 let fc_mhz      = {$i_plot}.fc_dm / 1e6
 let fc_vinj_mhz = {$v_plot}.fc_vinj / 1e6
 let beta_v      = {$v_plot}.beta
-let ota_gain_v  = {$v_plot}.ota_gain
 let gm_ms       = 1000 * {$gm_plot}.gm_here
 let slew_up_ua  = 1e6 * {$up_plot}.slew_up
 let slew_dn_ua  = 1e6 * {$down_plot}.slew_down
@@ -258,11 +281,15 @@ echo "pm_deg = $&pm_deg"
 echo "fc_mhz = $&fc_mhz"
 echo "fc_vinj_mhz = $&fc_vinj_mhz"
 echo "beta = $&beta_v"
-echo "ota_gain = $&ota_gain_v"
 echo "gm_ms = $&gm_ms"
 echo "slew_up_ua = $&slew_up_ua"
 echo "slew_down_ua = $&slew_dn_ua"
 echo "c_sample_pf = $&c_sample_pf"
+echo "gain_db = $&gain_db"
+echo "gain_p250_db = $&gain_p250_db"
+echo "gain_m250_db = $&gain_m250_db"
+echo "gain_p400_db = $&gain_p400_db"
+echo "gain_m400_db = $&gain_m400_db"
 echo "tail_amp_v = $&tail_amp"
 echo "sink_amp_v = $&sink_amp"
 rusage time

@@ -63,7 +63,7 @@ def main(argv=None):
     try:
         figures = measure(args.record, args.samples, args.cycles)
     except MeasureError as error:
-        print(f"sndr: {error}", file=sys.stderr)
+        print(f"sndr.py: error: {error}", file=sys.stderr)
         return 1
     print(f"sndr_db = {figures['sndr_db']:.6g}")
     print(f"signal_db = {figures['signal_db']:.6g}")

@@ -98,9 +98,18 @@ module pga_model (
             gm[k]           = entry(gain_name("gm", k));
             slew_current[k] = entry(gain_name("slew", k));
         end
-        swing    = '{-0.8, -0.5, 0.0, 0.5, 0.8};
-        ota_gain = '{entry("gain_m800"), entry("gain_m500"), entry("gain_0"),
-                     entry("gain_p500"), entry("gain_p800")};
+        // Each element is set alone, because Verilator fills only the
+        // first element of an assignment pattern of function calls.
+        swing[0]    = -0.8;
+        swing[1]    = -0.5;
+        swing[2]    =  0.0;
+        swing[3]    =  0.5;
+        swing[4]    =  0.8;
+        ota_gain[0] = entry("gain_m800");
+        ota_gain[1] = entry("gain_m500");
+        ota_gain[2] = entry("gain_0");
+        ota_gain[3] = entry("gain_p500");
+        ota_gain[4] = entry("gain_p800");
     end
 
     // ------------------------------------------------------------------------
@@ -179,6 +188,7 @@ module pga_model (
     real slew_now;
     real pole_now;
     real load_now;
+    int  substeps;
 
     task automatic select_gain(input int index);
         real wc;
@@ -192,6 +202,9 @@ module pga_model (
         pole_now   = wc / $tan((90.0 - pm_deg[index]) * PI / 180.0);
         wu         = wc * $sqrt(1.0 + (wc / pole_now) ** 2);
         load_now   = beta_now * gm_now / wu;
+        substeps   = int'($ceil(pole_now * STEP_NS * 1e-9 / 0.5));
+        if (substeps < 1)
+            substeps = 1;
     endtask
 
     // State: the sampled differential input, the OTA's differential output
@@ -257,7 +270,8 @@ module pga_model (
     end
 
     // The output is reset while the stage samples or is held, and
-    // integrated in fixed steps from the start of each amplify phase.
+    // integrated in fixed steps from the start of each amplify phase. A
+    // far folding pole takes substeps, which keep Runge-Kutta stable.
     always @(posedge sampling or posedge hold or negedge en) begin
         vout    = 0.0;
         current = 0.0;
@@ -268,7 +282,7 @@ module pga_model (
         while (amplifying) begin
             #(STEP_NS);
             if (amplifying)
-                amplify_step(STEP_NS * 1e-9);
+                repeat (substeps) amplify_step(STEP_NS * 1e-9 / substeps);
         end
     end
 
