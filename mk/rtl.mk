@@ -9,7 +9,7 @@ COSIM_DIR   := $(SEQ_BUILD)/cosim
 COSIM_LIB   := $(COSIM_DIR)/seq_cosim.so
 SMOKE_DIR   := $(COSIM_DIR)/smoke
 
-.PHONY: cosim cosim-test rtl-test rtl-lint
+.PHONY: cosim cosim-test rtl-test rtl-lint logic
 
 # ---------------------------------------------------------------- lint
 rtl-lint:
@@ -21,6 +21,10 @@ rtl-lint:
 # ---------------------------------------------------------------- logic tests
 rtl-test:
 	bash $(ROOT)/tests/logic/run.sh $(SEQ_BUILD)/logic
+
+# sequencer with the stage model, and the reset test
+logic:
+	bash $(ROOT)/tests/stage/run_logic.sh $(SEQ_BUILD)/logic_bench
 
 # ---------------------------------------------------------------- co-simulation
 cosim: $(COSIM_LIB)

@@ -146,6 +146,7 @@ make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schema
 make cffc                                  # settling with and without the kick, gains 1 to 8
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
 make crossings                             # shortest benches between the corners, outside CI
+make logic                                 # sequencer around the stage model, and the reset test
 make test                                  # builds everything, runs the tests and sign-off
 ```
 
