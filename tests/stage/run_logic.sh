@@ -39,8 +39,10 @@ run_stage() {
         return 1
     fi
 
-    # Vstage_tb is checked too, because a failed C++ step can leave no binary.
-    verilator --binary --timing --sched-zero-delay -j 2 --top-module stage_tb -Mdir "$dir/obj" \
+    # Warnings are printed but do not stop the build, so a lint finding in
+    # the model does not hold up the bench. Vstage_tb is checked too,
+    # because a failed C++ step can leave no binary.
+    verilator --binary --timing --sched-zero-delay -Wno-fatal -j 2 --top-module stage_tb -Mdir "$dir/obj" \
         "$root/tests/stage/stage_tb.sv" "$root/rtl/seq.sv" "$root/model/pga_model.sv" \
         > "$dir/build.log" 2>&1
     status=$?

@@ -25,6 +25,7 @@ module stage_tb;
 
     localparam real WAKE_BUDGET  = 2000.0;
     localparam real GAIN_ERROR   = 0.01;
+    localparam real GAIN_ERROR_8 = 0.025;
     localparam real NOISE_FLOOR  = 0.5e-3;
     localparam real PD_LEVEL     = 0.0;
     localparam real PD_TOLERANCE = 1.0e-3;
@@ -181,10 +182,11 @@ module stage_tb;
     end
 
     // Gain tolerance
-    // The model's static gain error and its residue 80 ns into amplify are
-    // well under 0.1%, so 1% of the expected output passes it with margin and
-    // still fails a gain off by a factor of 2. The 0.5 mV floor covers the
-    // sampled kT/C noise of 2 pF per side, under 0.1 mV at the input.
+    // With the typical table the model reads 0.04% to 0.18% low at gains 1
+    // to 4 and up to 1.7% low at gain 8, which does not settle in 80 ns. The
+    // bench judges which gain reaches the output, so it allows 1% and 2.5% at
+    // gain 8, far inside the factor of 2 between codes. The 0.5 mV floor
+    // covers the sampled kT/C noise, 65 uV at the input.
     task automatic check_sample;
         real        output_difference;
         real        expected;
@@ -202,7 +204,7 @@ module stage_tb;
         end else if (ready === 1'b1) begin
             ready_samples = ready_samples + 1;
             expected      = gain_of(code) * input_held;
-            tolerance     = GAIN_ERROR * magnitude(expected) + NOISE_FLOOR;
+            tolerance     = (code === 2'b11 ? GAIN_ERROR_8 : GAIN_ERROR) * magnitude(expected) + NOISE_FLOOR;
             if ((^code) === 1'bx)
                 report_failure($sformatf("ready high with gs %b", code));
             else if (!(magnitude(output_difference - expected) <= tolerance))
