@@ -28,9 +28,8 @@ figure() {
 # ---------------------------------------------------------------- stage bench
 run_stage() {
     local dir=$build/stage
-    local status
-
     local table=$root/model/tables/typical.tbl
+    local status
 
     rm -rf "$dir"
     mkdir -p "$dir"
