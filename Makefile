@@ -17,6 +17,7 @@ include mk/netlist.mk
 include mk/rtl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all sim wake probes cffc crossings test pytest signoff clean layout layout-gds layout-png
 

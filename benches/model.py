@@ -148,6 +148,19 @@ def write_table(rows, path, env):
             handle.write(f"{name:<12} {value:.6g}\n")
 
 
+def check_swing(figures):
+    """Refuse a gain against swing whose operating point went astray.
+
+    A servo point can converge to a solution with the output stage off,
+    which reads as a gain near zero; the stage loses at most a few tens
+    of dB at the outermost level, never more than 40 dB.
+    """
+    for figure in SWING_FIGURES.values():
+        if figures[figure] < figures["gain_db"] - 40 or figures[figure] > figures["gain_db"] + 6:
+            raise BenchError(f"loop_g2: {figure} = {figures[figure]:g} dB against "
+                             f"{figures['gain_db']:g} dB at zero swing, an operating point gone astray")
+
+
 # ---------------------------------------------------------------- model runs
 
 def compile_model(bench, env):
@@ -200,6 +213,7 @@ def main():
     loops[2] = run_deck("benches/model_loop.sp", "loop_g2",
                         {"gain": 2, "line_tail": step["tail_amp_v"], "line_sink": step["sink_amp_v"]},
                         env, LOOP_FIGURES)
+    check_swing(loops[2])
 
     table = os.path.join(env["SIGNOFF_DIR"], "model.tbl")
     write_table(build_table(step, loops, env), table, env)

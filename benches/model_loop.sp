@@ -171,6 +171,30 @@ setplot const
 let outp_op = {$op_plot}.v(outp)
 let outn_op = {$op_plot}.v(outn)
 
+* ---------------------------------------------------- gain against swing
+* As in the OTA gain bench: the servo sets the differential output to
+* each target, and the gain is taken at 1 Hz. Targets are differential.
+setplot const
+let gains = vector(5)
+let k = 0
+alter @vtgt[acmag] = 1
+foreach level 0 0.5 -0.5 0.8 -0.8
+  alter vtgt dc = $level
+  ac lin 1 1 1
+  let gain_here = mag((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+  set swing_plot = $curplot
+  setplot const
+  let gains[k] = {$swing_plot}.gain_here
+  let k = k + 1
+end
+alter vtgt dc = 0
+alter @vtgt[acmag] = 0
+let gain_db      = db(gains[0])
+let gain_p250_db = db(gains[1])
+let gain_m250_db = db(gains[2])
+let gain_p400_db = db(gains[3])
+let gain_m400_db = db(gains[4])
+
 * ---------------------------------------------------- loop gain
 alter @vbrkp[acmag] = 1
 alter @vbrkn[acmag] = 1
@@ -240,32 +264,6 @@ let slew_down = ((v(outp) - outp_op) - (v(outn) - outn_op)) / 1
 ac lin 1 1meg 1meg
 set cap_plot = $curplot
 let c_here = mag(i(vcapp)) / (2 * pi * 1meg)
-
-* ---------------------------------------------------- gain against swing
-* As in the OTA gain bench: the servo sets the differential output to
-* each target, and the gain is taken at 1 Hz. Targets are differential.
-alter rhldp = 1e15
-alter rhldn = 1e15
-alter vbrkp dc = 0
-alter vbrkn dc = 0
-setplot const
-let gains = vector(5)
-let k = 0
-alter @vtgt[acmag] = 1
-foreach level 0 0.5 -0.5 0.8 -0.8
-  alter vtgt dc = $level
-  ac lin 1 1 1
-  let gain_here = mag((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-  set swing_plot = $curplot
-  setplot const
-  let gains[k] = {$swing_plot}.gain_here
-  let k = k + 1
-end
-let gain_db      = db(gains[0])
-let gain_p250_db = db(gains[1])
-let gain_m250_db = db(gains[2])
-let gain_p400_db = db(gains[3])
-let gain_m400_db = db(gains[4])
 
 * ---------------------------------------------------- figures
 setplot const

@@ -59,15 +59,15 @@ def test_reset_missing_source_fails(tmp_path):
 
 # ---------------------------------------------------------------- stage bench
 
-# The six skewed changes each return two p1 edges late. The count of the
-# other checks is left out, because it rests on the model's outputs.
+# The six skewed changes each return two p1 edges late, and nothing else
+# fails.
 def test_stage_catches_skew_reload_dropped(tmp_path):
     result = run(project_copy(tmp_path, "skew_reload_dropped.patch"), "stage")
     assert result.returncode == 0, result.stdout
     late = [line for line in result.stdout.splitlines()
             if line.startswith("FAIL") and "ready returned 9 p1 edges" in line]
     assert len(late) == 6, result.stdout
-    assert figure(result, "failures") >= 6
+    assert figure(result, "failures") == 6
 
 
 def test_stage_missing_model_fails(tmp_path):

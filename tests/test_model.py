@@ -150,3 +150,12 @@ def test_missing_include_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", str(tmp_path))
     with pytest.raises(model.BenchError):
         model.expand(str(tmp_path / "top.sp"))
+
+
+def test_swing_gone_astray_fails():
+    figures = {"gain_db": 69.3, "gain_p250_db": 68.4, "gain_m250_db": 68.4,
+               "gain_p400_db": -131.8, "gain_m400_db": 65.2}
+    with pytest.raises(model.BenchError):
+        model.check_swing(figures)
+    figures["gain_p400_db"] = 65.2
+    model.check_swing(figures)
