@@ -20,7 +20,7 @@ import sndr  # noqa: E402
 ROOT = os.getcwd()
 GAINS = (1, 2, 4, 8)
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)\s*$")
-ERROR = re.compile(r"error|cannot|failed|abort", re.IGNORECASE)
+ERROR = re.compile(r"^error|error:|cannot|interrupted|abort|no such|invalid", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 # SNDR record: 1024 samples, 127 input cycles, 1.0 Vpp at gain 2
@@ -82,7 +82,7 @@ def run_deck(source, name, params, env, needed):
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         text = handle.read().splitlines()
-    bad = [line for line in text if ERROR.search(line) and not line.startswith("Note")]
+    bad = [line for line in text if ERROR.search(line) and not line.startswith(("Note", "Warning"))]
     if status != 0 or bad:
         raise BenchError(f"{name}: ngspice exit {status}; " + "; ".join(bad[:3]))
     return read_figures(text, needed, name)

@@ -378,3 +378,69 @@ The kept design (0.22 pF, no hold divider) meets both rows with little
 margin. A common-mode feedback that keeps running while hold is high,
 so that the preset does not depend on the balance of three mirrors, is
 the structural fix and has not been built.
+
+24 Model slewing a third slower than the transistors
+=====================================================
+
+The first fit of the real-number model took the gain-2 loop at the kicked
+bias of the loop bench's own settled transient. Run on the settle step at
+typical on the schematic (model bench on commit c7676bd), the model lagged
+from the first nanoseconds and read 0.0113% at 80 ns where the transistors
+read 0.0010%. The settle bench judges its amplify phase 1.3 us after byp
+opens, when both kicked lines still sit about 23 mV above their periodic
+level, so the tail carries 247 uA in amplify against 188 uA at the
+settled bias. The settle judge now prints the line levels of its judged
+phase (tail_amp_v, sink_amp_v), and the model bench takes the gain-2 loop,
+its transconductance and slew current at those levels. The model then
+read 0.00036% against 0.00099%.
+
+25 Static gain error four times too large at slow_hot
+======================================================
+
+The OTA gain bench gives the incremental gain dv/dvx at each output
+level, and the first model divided the output by it as if it were the
+large-signal ratio. At slow_hot the incremental gain falls to 474 at
+0.8 V differential, so the model settled at 0.7966 V where the
+transistors settle at 0.7986 V. The model now holds the OTA input at the
+integral of 1/A from zero to the output, and settles at 0.798645 V
+against 0.798643 V (schematic, slow_hot).
+
+26 Model outputs NaN under Verilator
+=====================================
+
+The logic bench, built with Verilator 5.046, read NaN at every sample
+with ready high (83 failures), while the model bench under Icarus ran.
+Verilator filled only the first element of the assignment pattern that
+loaded the five swing gains from function calls, so 1/A of the other
+four was infinite. Each element is now set alone.
+
+27 Runge-Kutta unstable with a far folding pole
+================================================
+
+A table with a phase margin of 89.9 degrees puts the folding pole at
+570 times the crossover, 7 per 0.1 ns step, where the fixed-step
+Runge-Kutta integration diverges. The model now takes as many substeps
+as keep the pole below 0.5 per substep. The fitted tables of the four
+corners need none.
+
+28 Gain against swing astray at the slow corner
+================================================
+
+The model's loop bench first measured the gain against swing after its
+slew-current points. At slow on the extracted core the servo point at
++0.8 V converged with the output stage off and gave a gain of -132 dB,
+and the model settled at 0.447 V. The swing points now run straight
+after the kicked-bias point, as in the OTA gain bench, and the model
+bench refuses a swing gain more than 40 dB below the gain at zero swing.
+
+29 The output common mode is outside the model
+===============================================
+
+At slow_hot the output common mode falls by about 45 mV through each
+amplify phase with a time constant near 60 ns, from the reset level
+toward the CMFB's balance (schematic, gain 2). Through the swing
+dependence of the OTA gain this leaves a slow differential tail, about
+0.018% of the step at 80 ns, which the model does not have. It is most
+of the disagreement at slow_hot. The model has no common-mode state, and
+a sink kick that balances the tail kick, so that the common mode stays
+at its reset level, has not been built.

@@ -147,6 +147,10 @@ make cffc                                  # settling with and without the kick,
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
 make crossings                             # shortest benches between the corners, outside CI
 make logic                                 # sequencer around the stage model, and the reset test
+make model-check CORNER=ss VDD=1.62 TEMP=85 # model against the transistors at one corner
+make model-table                           # the model's committed typical table, from model-check
+make flow                                  # sequencer through the OpenROAD flow on sky130hd
+make datasheet                             # doc/datasheet.md from the last sign-off run, with plots
 make test                                  # builds everything, runs the tests and sign-off
 ```
 
