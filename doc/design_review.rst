@@ -171,8 +171,13 @@ it. Status is taken from the runs named in section 2.
      - Planted faults that the named checks cannot catch.
      - serious
      - The layout fault moves one input-pair finger's drain to the
-       other folding node, which LVS sees. The circuit fault that must
-       move a model figure waits for the model.
+       other folding node, which LVS sees. The circuit fault that moves
+       a model figure widens bias_gen's reference diode, which stays
+       schematic: at slow_hot the model bench's gm falls from 1.86 to
+       1.51 mS and its slew current from 207 to 164 uA, and settling at
+       gain 2 reads 0.195% (model bench and settle bench on a patched
+       copy of commit 6087aac). model_agreement cannot catch it, since
+       the model is fitted to the same transistors.
      - faults of signoff/ota_core.toml and signoff/noasettle.toml.
    * - R18
      - CI time with four corners, the extracted core and the model.
