@@ -90,3 +90,19 @@ def test_missing_run_folder_fails(tmp_path):
          "--runs", str(tmp_path / "none"), "--readme", str(tmp_path / "README.md"),
          "--name", "x"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_command_bench_sums_its_ngspice_logs(tmp_path):
+    make_run(tmp_path, [("settle", "typical", 30.0)])
+    run = tmp_path / "spec" / "model" / "typical"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("agree_pct = 0.001\n")
+    (run / "step.log").write_text("Total analysis time (seconds) = 100\n")
+    (run / "loop_g1.log").write_text("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 40\n")
+    (run / "model_step.log").write_text("err_pct = 0.001\n")
+    flow = tmp_path / "spec" / "flow" / "typical"
+    flow.mkdir(parents=True)
+    (flow / "command.log").write_text("violations = 0\n")
+    times = results_table.cpu_times(str(tmp_path))
+    assert times["model"] == (140.0, 140.0, 1)
+    assert "flow" not in times

@@ -32,11 +32,20 @@ def read_table(path):
     return lines
 
 
+def last_cpu_time(path):
+    with open(path) as handle:
+        values = [float(m.group(1)) for m in map(CPU.match, handle) if m]
+    return values[-1] if values else None
+
+
 def cpu_times(folder):
     """Longest and total CPU time of each bench over its runs.
 
     A run is a folder spec/BENCH/RUN/ holding run.log, as sign-off lays
-    them out; the last 'Total analysis time' line of the log counts.
+    them out; the last 'Total analysis time' line of the log counts. A
+    command bench's run holds command.log instead, and its time is the sum
+    over the ngspice logs that it wrote there. A command bench that runs
+    no ngspice is left out.
     """
     times = {}
     spec = os.path.join(folder, "spec")
@@ -47,15 +56,24 @@ def cpu_times(folder):
         if not os.path.isdir(bench_folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
-            log = os.path.join(bench_folder, run, "run.log")
-            if not os.path.isfile(log):
+            run_folder = os.path.join(bench_folder, run)
+            log = os.path.join(run_folder, "run.log")
+            if os.path.isfile(log):
+                seconds = last_cpu_time(log)
+                if seconds is None:
+                    raise SystemExit(f"results_table: no CPU time in {log}")
+            elif os.path.isfile(os.path.join(run_folder, "command.log")):
+                logs = sorted(name for name in os.listdir(run_folder)
+                              if name.endswith(".log") and name != "command.log")
+                found = [last_cpu_time(os.path.join(run_folder, name)) for name in logs]
+                found = [value for value in found if value is not None]
+                if not found:
+                    continue
+                seconds = sum(found)
+            else:
                 continue
-            with open(log) as handle:
-                values = [float(m.group(1)) for m in map(CPU.match, handle) if m]
-            if not values:
-                raise SystemExit(f"results_table: no CPU time in {log}")
             longest, total, runs = times.get(bench, (0.0, 0.0, 0))
-            times[bench] = (max(longest, values[-1]), total + values[-1], runs + 1)
+            times[bench] = (max(longest, seconds), total + seconds, runs + 1)
     if not times:
         raise SystemExit(f"results_table: no bench runs under {spec}")
     return times
@@ -64,13 +82,14 @@ def cpu_times(folder):
 def section(table, times, run_name):
     lines = [START, "",
              f"The table below is the specification's rows as judged by `{run_name}`. "
-             "Every bench of that run simulates ota_core from its extracted layout "
-             "(capacitance only) and the other four cells from their schematics. "
+             "Every transistor-level bench of that run simulates ota_core from its extracted "
+             "layout (capacitance only) and the other four cells from their schematics. "
              "Sign-off's status column reads 'on the schematic' for these rows all the same. "
              "The corner named is where the worst value was found.", ""]
     lines += table
     lines += ["", "The CPU time of each bench, from the same run, is given in the next table "
-              "(one ngspice thread a run).", "",
+              "(one ngspice thread a run, ngspice time only; the model bench's Icarus runs "
+              "and the logic and flow benches are not counted).", "",
               "| Bench | Runs | Longest run (s) | All runs (s) |", "|---|---|---|---|"]
     for bench in sorted(times):
         worst, total, runs = times[bench]
