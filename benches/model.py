@@ -165,7 +165,7 @@ def check_swing(figures):
 
 def compile_model(bench, env):
     binary = os.path.join(env["SIGNOFF_DIR"], os.path.splitext(os.path.basename(bench))[0] + ".vvp")
-    command = ["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, bench),
+    command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary, os.path.join(ROOT, bench),
                os.path.join(ROOT, "model/pga_model.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

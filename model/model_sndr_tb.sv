@@ -6,11 +6,8 @@
 
 module model_sndr_tb;
 
-    localparam real PERIOD   = 200.0;
-    localparam real P1_RISE  = 0.1;
-    localparam real P1_FALL  = 97.9;
-    localparam real P2_RISE  = 99.5;
-    localparam real P2_FALL  = 198.1;
+    `include "model_phases.svh"
+
     localparam real T_SAMPLE = 80.0;
     localparam real PI       = 3.14159265358979;
 

@@ -6,14 +6,11 @@
 
 module model_step_tb;
 
-    // Times of the settle bench, ns: phase edges at their half-way points,
-    // bias and hold from 200 ns to 1000 ns, the judged amplify phase from
-    // 2299.5 ns, its sample 80 ns into it and its final value at 2799 ns.
-    localparam real PERIOD     = 200.0;
-    localparam real P1_RISE    = 0.1;
-    localparam real P1_FALL    = 97.9;
-    localparam real P2_RISE    = 99.5;
-    localparam real P2_FALL    = 198.1;
+    `include "model_phases.svh"
+
+    // Times of the settle bench, ns: bias and hold from 200 ns to 1000 ns,
+    // the judged amplify phase from 2299.5 ns, its sample 80 ns into it
+    // and its final value at 2799 ns.
     localparam int  CYCLES     = 12;
     localparam real LAST_P2    = 500.1;
     localparam real T_JUDGE    = 2379.5;

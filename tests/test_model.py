@@ -2,7 +2,6 @@
 # test_model.py  known answers of the model and its bench
 # ------------------------------------------------------------------
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 
 BASE = {
     "vcm": 0.9, "temp_c": 27.0, "c_sample": 2e-12, "c_parasitic": 0.05e-12,
@@ -34,7 +31,7 @@ def table(path, fc=20e6, pm=88.5, slew=1.0, **changes):
 @pytest.fixture(scope="module")
 def step_binary(tmp_path_factory):
     binary = tmp_path_factory.mktemp("model") / "step.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "model_step_tb.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary), str(ROOT / "model" / "model_step_tb.sv"),
                     str(ROOT / "model" / "pga_model.sv")], check=True, capture_output=True)
     return binary
 
@@ -52,7 +49,6 @@ def run_step(binary, table_path, gain=2):
 
 # ---------------------------------------------------------------- model
 
-@needs_icarus
 @pytest.mark.parametrize("fc", [20e6, 10e6])
 def test_first_order_settling(step_binary, tmp_path, fc):
     # No slew limit: the overdamped two-pole step error at 80 ns, from the
@@ -68,7 +64,6 @@ def test_first_order_settling(step_binary, tmp_path, fc):
     assert figures["err_pct"] == pytest.approx(expected, rel=0.03)
 
 
-@needs_icarus
 def test_static_gain_error(step_binary, tmp_path):
     # A beta = 100 / 2.1 gives vout = 0.8 (A beta) / (1 + A beta)
     gains = {name: 100.0 for name in ("gain_m800", "gain_m500", "gain_0", "gain_p500", "gain_p800")}
@@ -77,7 +72,6 @@ def test_static_gain_error(step_binary, tmp_path):
     assert figures["vout_final"] == pytest.approx(0.8 * loop / (1 + loop), abs=2e-5)
 
 
-@needs_icarus
 def test_slew_limit_delays_settling(step_binary, tmp_path):
     # 20 uA into C_L = beta gm / wu (15.9 pF at gain 2) slews 0.8 V in
     # about 0.6 us, so the 80 ns sample is far from settled
@@ -86,7 +80,6 @@ def test_slew_limit_delays_settling(step_binary, tmp_path):
     assert slow["err_pct"] > 50 > fast["err_pct"]
 
 
-@needs_icarus
 def test_missing_entry_fails(step_binary, tmp_path):
     path = table(tmp_path / "t.tbl")
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("gm_g4")))
@@ -94,7 +87,6 @@ def test_missing_entry_fails(step_binary, tmp_path):
     assert result.returncode != 0 or "err_pct" not in figures
 
 
-@needs_icarus
 def test_missing_table_fails(step_binary, tmp_path):
     result, figures = run_step(step_binary, tmp_path / "none.tbl")
     assert result.returncode != 0 or "err_pct" not in figures
