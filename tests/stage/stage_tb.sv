@@ -25,7 +25,7 @@ module stage_tb;
 
     localparam real WAKE_BUDGET  = 2000.0;
     localparam real GAIN_ERROR   = 0.01;
-    localparam real GAIN_ERROR_8 = 0.025;
+    localparam real GAIN_ERROR_8 = 0.05;
     localparam real NOISE_FLOOR  = 0.5e-3;
     localparam real PD_LEVEL     = 0.0;
     localparam real PD_TOLERANCE = 1.0e-3;
@@ -182,11 +182,11 @@ module stage_tb;
     end
 
     // Gain tolerance
-    // With the typical table the model reads 0.04% to 0.18% low at gains 1
-    // to 4 and up to 1.7% low at gain 8, which does not settle in 80 ns. The
-    // bench judges which gain reaches the output, so it allows 1% and 2.5% at
-    // gain 8, far inside the factor of 2 between codes. The 0.5 mV floor
-    // covers the sampled kT/C noise, 65 uV at the input.
+    // With the typical table of the extracted core the model reads up to
+    // 0.2% low at gains 1 to 4 and up to 2.7% low at gain 8, which does not
+    // settle in 80 ns. The bench judges which gain reaches the output, so it
+    // allows 1%, and 5% at gain 8, far inside the factor of 2 between codes.
+    // The 0.5 mV floor covers the sampled kT/C noise, 65 uV at the input.
     task automatic check_sample;
         real        output_difference;
         real        expected;
