@@ -152,7 +152,7 @@ if line_tail_c = 0
   altermod lpath ind = 1n
   alter vtail dc = $&line_nl
   alter vsink dc = $&line_nl
-  tran 0.5n $&tstop
+  tran 1n $&tstop
   set tran_plot = $curplot
   meas tran tail_amp_tr avg  v(tailg) from=$&tamp1 to=$&tamp2
   meas tran sink_amp_tr avg  v(sinkg) from=$&tamp1 to=$&tamp2
