@@ -103,6 +103,18 @@ specification's limit is 0.02%. The same bench runs a coherent record of
 1,024 samples of a 1.0 Vpp output sine at gain 2 with kT/C on, and
 prints sndr_db. ``make model-check`` runs the bench at one corner.
 
+In the CI run of commit fcbee85 the two errors agreed within 0.0042%
+at typical, 0.00009% at slow, 0.0152% at slow_hot and 0.0060% at fast,
+and the model's SNDR was 67.6 to 70.2 dB over the four corners.
+
+The settle step is judged 1.3 us after byp opens, while both kicked lines
+still sit above their periodic levels (design failures, section 24), so
+the gain-2 entries describe the stage shortly after a wake and the other
+gains' entries the stage well into a burst. The model is compared with
+the transistors at gain 2 only. At gain 8 it reads about 2.7% low 80 ns
+into amplify at typical, where the transistors read 1.09% in the same CI
+run (stretch row settle_g8).
+
 The model has no common-mode state. At slow_hot the output common mode
 relaxes through the amplify phase, and the slow differential tail that
 this leaves through the swing dependence of the gain is not in the
