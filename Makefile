@@ -16,6 +16,7 @@ GAIN   ?= 2
 include mk/netlist.mk
 include mk/rtl.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 .PHONY: all sim wake probes cffc crossings test pytest signoff clean layout layout-gds layout-png
 

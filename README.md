@@ -146,6 +146,7 @@ make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schema
 make cffc                                  # settling with and without the kick, gains 1 to 8
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
 make crossings                             # shortest benches between the corners, outside CI
+make datasheet                             # plot runs at typical, then doc/datasheet.md from the last sign-off
 make test                                  # builds everything, runs the tests and sign-off
 ```
 
@@ -192,7 +193,7 @@ bias cycle.
 
 The flow needs the tools below on the PATH and the SKY130 PDK under
 `$PDK_ROOT`. `.ci/run` checks for each of them and installs the Python
-packages (pytest, NumPy) and the Debian packages (make, patch, rsync) that
+packages (pytest, NumPy, matplotlib) and the Debian packages (make, patch, rsync) that
 it uses.
 
 | Tool | Use |
@@ -206,6 +207,7 @@ it uses.
 | Icarus Verilog | The sequencer's self-checking testbench |
 | Yosys | Synthesis check of the sequencer |
 | Python 3, pytest, NumPy | Measurement scripts and their tests |
+| matplotlib | Plots of the datasheet |
 
 ## 6 Layout of the project
 
@@ -218,5 +220,5 @@ it uses.
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
 | tests/ | pytest tests, logic testbench, co-simulation smoke test, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | Design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
-| tools/ | README results table |
+| doc/ | Datasheet and its plots, design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
+| tools/ | README results table and the datasheet generator |
