@@ -20,7 +20,7 @@ import sndr  # noqa: E402
 ROOT = os.getcwd()
 GAINS = (1, 2, 4, 8)
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)\s*$")
-ERROR = re.compile(r"error|cannot|failed|abort", re.IGNORECASE)
+ERROR = re.compile(r"^error|error:|cannot|interrupted|abort|no such|invalid", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 # SNDR record: 1024 samples, 127 input cycles, 1.0 Vpp at gain 2
@@ -82,7 +82,7 @@ def run_deck(source, name, params, env, needed):
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         text = handle.read().splitlines()
-    bad = [line for line in text if ERROR.search(line) and not line.startswith("Note")]
+    bad = [line for line in text if ERROR.search(line) and not line.startswith(("Note", "Warning"))]
     if status != 0 or bad:
         raise BenchError(f"{name}: ngspice exit {status}; " + "; ".join(bad[:3]))
     return read_figures(text, needed, name)
@@ -108,13 +108,13 @@ def read_figures(lines, needed, name):
 
 # ---------------------------------------------------------------- table
 
-LOOP_FIGURES = ("pm_deg", "fc_mhz", "beta", "gm_ms", "slew_up_ua", "slew_down_ua",
-                "c_sample_pf", "tail_amp_v", "sink_amp_v")
 SWING_FIGURES = {"gain_m800": "gain_m400_db", "gain_m500": "gain_m250_db", "gain_0": "gain_db",
                  "gain_p500": "gain_p250_db", "gain_p800": "gain_p400_db"}
+LOOP_FIGURES = ("pm_deg", "fc_mhz", "beta", "gm_ms", "slew_up_ua", "slew_down_ua",
+                "c_sample_pf", "tail_amp_v", "sink_amp_v") + tuple(SWING_FIGURES.values())
 
 
-def build_table(step, swing, loops, env):
+def build_table(step, loops, env):
     """Rows of the model table, name and value, from the block figures."""
     beta2 = loops[2]["beta"]
     c_sample = 1e-12 * loops[2]["c_sample_pf"]
@@ -133,8 +133,9 @@ def build_table(step, swing, loops, env):
             (f"gm_g{gain}", 1e-3 * loop["gm_ms"]),
             (f"slew_g{gain}", 1e-6 * 0.5 * (abs(loop["slew_up_ua"]) + abs(loop["slew_down_ua"]))),
         ]
+    # gain against swing at the judged phase's bias
     for name, figure in SWING_FIGURES.items():
-        rows.append((name, 10 ** (swing[figure] / 20)))
+        rows.append((name, 10 ** (loops[2][figure] / 20)))
     return rows
 
 
@@ -147,11 +148,24 @@ def write_table(rows, path, env):
             handle.write(f"{name:<12} {value:.6g}\n")
 
 
+def check_swing(figures):
+    """Refuse a gain against swing whose operating point went astray.
+
+    A servo point can converge to a solution with the output stage off,
+    which reads as a gain near zero; the stage loses at most a few tens
+    of dB at the outermost level, never more than 40 dB.
+    """
+    for figure in SWING_FIGURES.values():
+        if figures[figure] < figures["gain_db"] - 40 or figures[figure] > figures["gain_db"] + 6:
+            raise BenchError(f"loop_g2: {figure} = {figures[figure]:g} dB against "
+                             f"{figures['gain_db']:g} dB at zero swing, an operating point gone astray")
+
+
 # ---------------------------------------------------------------- model runs
 
 def compile_model(bench, env):
     binary = os.path.join(env["SIGNOFF_DIR"], os.path.splitext(os.path.basename(bench))[0] + ".vvp")
-    command = ["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, bench),
+    command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary, os.path.join(ROOT, bench),
                os.path.join(ROOT, "model/pga_model.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -183,28 +197,26 @@ def main():
     with open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    # Transistor step, OTA swing and the loops
+    # Transistor step and the loops
     # The gain-2 loop is taken at the line levels of the judged phase of
     # the step, so that both see one bias.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
             "step": pool.submit(run_deck, "benches/settle.sp", "step", {"gain": 2}, env,
                                 ("err_pct", "vout_final", "vout_cm80", "tail_amp_v", "sink_amp_v")),
-            "swing": pool.submit(run_deck, "benches/ota_dc.sp", "swing", {}, env,
-                                 tuple(SWING_FIGURES.values())),
         }
         for gain in (1, 4, 8):
             jobs[gain] = pool.submit(run_deck, "benches/model_loop.sp", f"loop_g{gain}",
                                      {"gain": gain}, env, LOOP_FIGURES)
         step = jobs["step"].result()
         loops = {gain: jobs[gain].result() for gain in (1, 4, 8)}
-        swing = jobs["swing"].result()
     loops[2] = run_deck("benches/model_loop.sp", "loop_g2",
                         {"gain": 2, "line_tail": step["tail_amp_v"], "line_sink": step["sink_amp_v"]},
                         env, LOOP_FIGURES)
+    check_swing(loops[2])
 
     table = os.path.join(env["SIGNOFF_DIR"], "model.tbl")
-    write_table(build_table(step, swing, loops, env), table, env)
+    write_table(build_table(step, loops, env), table, env)
 
     # Model on the settle bench's step, noise off
     binary = compile_model("model/model_step_tb.sv", env)
@@ -233,7 +245,7 @@ def main():
     print(f"slew_g2_ua = {0.5 * (abs(loop2['slew_up_ua']) + abs(loop2['slew_down_ua'])):.6g}")
     print(f"fc_g2_mhz = {loop2['fc_mhz']:.6g}")
     print(f"pm_g2_deg = {loop2['pm_deg']:.6g}")
-    print(f"ota_gain_db = {swing['gain_db']:.6g}")
+    print(f"ota_gain_db = {loop2['gain_db']:.6g}")
     for gain in GAINS:
         loop = loops[gain]
         wc = 2 * math.pi * 1e6 * loop["fc_mhz"]

@@ -191,6 +191,11 @@ def test_run_without_the_drawn_core_fails(tmp_path):
         datasheet.judge_run(str(make_run(tmp_path, extracted=())))
 
 
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such run folder"):
+        datasheet.judge_run(str(tmp_path / "noasettle"))
+
+
 def test_missing_report_fails(tmp_path):
     run = make_run(tmp_path)
     (run / "report.json").unlink()

@@ -234,6 +234,8 @@ def read_verdict(run):
 def judge_run(run, config_path=None, root=ROOT):
     """The judged rows of one sign-off run folder, and what names the run."""
     run = os.path.normpath(run)
+    if not os.path.isdir(run):
+        raise DatasheetError(f"{run}: no such run folder")
     name = os.path.basename(run)
     config_path = config_path or os.path.join(root, "signoff", f"{name}.toml")
     config = read_config(config_path, root)

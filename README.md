@@ -146,7 +146,11 @@ make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schema
 make cffc                                  # settling with and without the kick, gains 1 to 8
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
 make crossings                             # shortest benches between the corners, outside CI
-make datasheet                             # plot runs at typical, then doc/datasheet.md from the last sign-off
+make logic                                 # sequencer around the stage model, and the reset test
+make model-check CORNER=ss VDD=1.62 TEMP=85 # model against the transistors at one corner
+make model-table                           # the model's committed typical table, from model-check
+make flow                                  # sequencer through the OpenROAD flow on sky130hd
+make datasheet                             # doc/datasheet.md from the last sign-off run, with plots
 make test                                  # builds everything, runs the tests and sign-off
 ```
 
@@ -193,8 +197,8 @@ bias cycle.
 
 The flow needs the tools below on the PATH and the SKY130 PDK under
 `$PDK_ROOT`. `.ci/run` checks for each of them and installs the Python
-packages (pytest, NumPy, matplotlib) and the Debian packages (make, patch, rsync) that
-it uses.
+packages (pytest, NumPy, matplotlib) and the Debian packages (make,
+patch, rsync) that it uses.
 
 | Tool | Use |
 |---|---|
@@ -206,6 +210,7 @@ it uses.
 | Verilator | The sequencer's co-simulation library (ngspice's vlnggen) and lint |
 | Icarus Verilog | The sequencer's self-checking testbench |
 | Yosys | Synthesis check of the sequencer |
+| OpenROAD-flow-scripts | The sequencer through synthesis, placement, routing and KLayout DRC on sky130hd (`make flow`) |
 | Python 3, pytest, NumPy | Measurement scripts and their tests |
 | matplotlib | Plots of the datasheet |
 
@@ -216,6 +221,7 @@ it uses.
 | cells/ | One xschem schematic and symbol a block, drawn by hand; the schematic is the source |
 | layout/ | The Magic script that draws ota_core, and the script of its picture |
 | rtl/ | Sequencer and its co-simulation wrapper |
+| flow/ | The sequencer's OpenROAD flow: configuration, constraints and the script of its figures |
 | benches/ | ngspice testbenches, the clock generator and the measurement scripts |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
