@@ -16,6 +16,7 @@ GAIN   ?= 2
 include mk/netlist.mk
 include mk/rtl.mk
 include mk/layout.mk
+include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk
 

@@ -197,8 +197,8 @@ bias cycle.
 
 The flow needs the tools below on the PATH and the SKY130 PDK under
 `$PDK_ROOT`. `.ci/run` checks for each of them and installs the Python
-packages (pytest, NumPy) and the Debian packages (make, patch, rsync) that
-it uses.
+packages (pytest, NumPy, matplotlib) and the Debian packages (make,
+patch, rsync) that it uses.
 
 | Tool | Use |
 |---|---|
@@ -212,6 +212,7 @@ it uses.
 | Yosys | Synthesis check of the sequencer |
 | OpenROAD-flow-scripts | The sequencer through synthesis, placement, routing and KLayout DRC on sky130hd (`make flow`) |
 | Python 3, pytest, NumPy | Measurement scripts and their tests |
+| matplotlib | Plots of the datasheet |
 
 ## 6 Layout of the project
 
@@ -225,5 +226,5 @@ it uses.
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
 | tests/ | pytest tests, logic testbench, co-simulation smoke test, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | Design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
-| tools/ | README results table |
+| doc/ | Datasheet and its plots, design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
+| tools/ | README results table and the datasheet generator |
