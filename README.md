@@ -9,7 +9,8 @@ of 1, 2, 4 and 8, and settles to 0.05% 80 ns into amplify at a 5 MHz clock.
 The OTA's tail and sink biases are kicked by MOS capacitors from the phase
 clocks (clock-feedthrough compensation), which speeds the amplify-phase
 response. A SystemVerilog sequencer powers the stage down between bursts
-and wakes it in a defined time.
+and wakes it in a defined time. The datasheet is doc/datasheet.md, and
+the real-number model of the stage is described in doc/model.rst.
 
 ## 1 Block diagram
 
@@ -73,6 +74,22 @@ The CPU time of each bench, from the same run, is given in the next table (one n
 | wake | 4 | 206 | 679 |
 
 <!-- results end -->
+
+### Model, logic and flow
+
+The model bench fits the real-number model to the transistors at each
+corner (loop gain, transconductance, slew current and gain against swing
+at the kicked bias of each gain) and runs the settle bench's step on
+both. In the CI run named above the two errors 80 ns into amplify agreed
+within 0.0152% of the step at slow_hot and within 0.006% at the other
+corners, against the specification's 0.02%, and the model's SNDR at
+gain 2 with 1.0 Vpp and kT/C was 67.6 dB at worst. The model has no
+output common-mode state, which is most of the disagreement at slow_hot
+(doc/model.rst). The sequencer's testbench around the model (Verilator)
+and the reset test (Icarus) found no failure and no unknown output, and
+the sequencer went through the stock OpenROAD flow on sky130hd with no
+violation, 19.2 ns of setup slack and 0.22 ns of hold slack at the
+slow and fast corners with a 5% derate.
 
 ### Crossings
 
@@ -228,3 +245,4 @@ patch, rsync) that it uses.
 | tests/ | pytest tests, logic testbench, co-simulation smoke test, test inputs (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | Datasheet and its plots, design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
 | tools/ | README results table and the datasheet generator |
+| model/ | Real-number model of the stage, its testbenches and its committed typical table |
