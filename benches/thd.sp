@@ -50,7 +50,7 @@ let last   = first + (count - 1) * period
 * Time points print with 12 digits, or close ones come out alike.
 set numdgt=12
 save v(outp) v(outn) v(xdut.tailg) v(xdut.sinkg)
-tran 0.5n 14600n uic
+tran 1n 14600n uic
 let vout = v(outp) - v(outn)
 wrdata thd.txt vout
 
