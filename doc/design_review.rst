@@ -182,8 +182,12 @@ it. Status is taken from the runs named in section 2.
    * - R18
      - CI time with four corners, the extracted core and the model.
      - moderate
-     - Faults aim at short benches; every deck prints its CPU time.
-     - the CPU-time table of the README and the closing note.
+     - Faults aim at short benches; every deck prints its CPU time. The
+       THD record and the model's loop transients take a 1 ns step limit,
+       which moved their figures by at most 0.05 dB and 1 uV. Open: CI
+       took 31 min 25 s (commit b7ff3a7) and 36 min 22 s (commit e93e2e7)
+       on a fresh clone, over the 30-minute aim.
+     - the CPU-time table of the README and the pending list.
    * - C1
      - A skewed pin change 01 to 10 passes the code 11, and ready rises
        with gs = 11 for a sample at gain 8.

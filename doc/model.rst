@@ -103,7 +103,7 @@ specification's limit is 0.02%. The same bench runs a coherent record of
 1,024 samples of a 1.0 Vpp output sine at gain 2 with kT/C on, and
 prints sndr_db. ``make model-check`` runs the bench at one corner.
 
-In the CI run of commit fcbee85 the two errors agreed within 0.0042%
+In the CI run of commit e93e2e7 the two errors agreed within 0.0042%
 at typical, 0.00009% at slow, 0.0152% at slow_hot and 0.0060% at fast,
 and the model's SNDR was 67.6 to 70.2 dB over the four corners.
 

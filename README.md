@@ -31,15 +31,15 @@ transistor-level xschem cell, and the analog top `pga` only wires them.
 
 <!-- results: typed out by tools/results_table.py, do not edit -->
 
-The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 7093139 (2026-12-25), signoff run signoff/noasettle.toml`. Every bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
+The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit e93e2e7 (2026-12-26), signoff run signoff/noasettle.toml`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.049071 | % | slow_hot gain=2 | 0.0018402 | 0.049071 | met on the schematic |
 | Settling error at gain 2 over mismatch samples | at most 0.05 | 0.0085435 | % | typical gain=2 sample 8 | 0.00017529 | 0.0085435 | met on the schematic |
 | OTA open-loop DC gain | at least 66 | 66.603 | dB | slow_hot | 66.603 | 69.525 | met on the schematic |
-| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.534 | dBc | slow gain=2 | -98.157 | -71.534 | met on the schematic |
-| THD at gain 2 over mismatch samples | at most -66 | -88.4 | dBc | typical gain=2 sample 3 | -89.463 | -88.4 | met on the schematic |
+| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.529 | dBc | slow gain=2 | -98.112 | -71.529 | met on the schematic |
+| THD at gain 2 over mismatch samples | at most -66 | -88.415 | dBc | typical gain=2 sample 3 | -89.418 | -88.415 | met on the schematic |
 | Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.59 | uV | typical gain=2 | 109.59 | 109.59 | met on the schematic |
 | Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.17 | uV | slow_hot gain=2 | 116.17 | 116.17 | met on the schematic |
 | From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | 1.9774 | 1.9774 | met on the schematic |
@@ -50,30 +50,38 @@ The table below is the specification's rows as judged by `.ci/run on a fresh clo
 | The same function check at every corner | at most 5 | 4.3438 | % | slow_hot | 1.6916 | 4.3438 | met on the schematic |
 | Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.387 | deg | slow gain=1 | 77.387 | 81.233 | met on the schematic |
 | Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.45 | deg | typical gain=1 | 109.45 | 112.55 | met on the schematic |
-| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 |  | % of step |  |  |  | not measured |
-| Self-checking sequencer bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 | 0.015235 | % of step | slow_hot | 8.701e-05 | 0.015235 | met on the schematic |
+| Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 19.179 | ns | typical | 19.179 | 19.179 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.218 | ns | typical | 0.218 | 0.218 | met |
 | Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.5125 | % | slow_hot gain=8 | 1.0921 | 3.5125 | missed on the schematic (stretch) |
-| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 |  | dB |  |  |  | not measured (stretch) |
+| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 | 67.586 | dB | fast | 67.586 | 70.244 | met on the schematic (stretch) |
 
-The CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run).
+The CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run, ngspice time only; the model bench's Icarus runs and the logic and flow benches are not counted).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| active | 1 | 93 | 93 |
-| noise | 2 | 45 | 83 |
-| ota_dc | 4 | 81 | 302 |
-| powerdown | 1 | 80 | 80 |
-| settle | 16 | 104 | 1309 |
-| stability | 4 | 93 | 322 |
-| stage | 4 | 248 | 918 |
-| thd | 8 | 444 | 3329 |
-| wake | 4 | 206 | 679 |
+| active | 1 | 128 | 128 |
+| model | 4 | 645 | 2393 |
+| noise | 2 | 70 | 124 |
+| ota_dc | 4 | 84 | 267 |
+| powerdown | 1 | 124 | 124 |
+| settle | 16 | 156 | 1657 |
+| stability | 4 | 189 | 655 |
+| stage | 4 | 535 | 1966 |
+| thd | 8 | 637 | 4342 |
+| wake | 4 | 294 | 1105 |
 
 <!-- results end -->
+
+That whole `.ci/run` took 36 min 22 s on 8 cores, and the one before it,
+on commit b7ff3a7, 31 min 25 s. Both are over the 30 minutes that CI aims
+at. The sign-off runs fill all eight cores, so the time follows the total
+CPU time (12,800 s of ngspice in the later run), of which the THD record
+takes a third and the model bench a fifth. The item stays on the pending
+list.
 
 ### Model, logic and flow
 
