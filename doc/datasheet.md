@@ -1,4 +1,4 @@
-<!-- written by tools/datasheet.py (make datasheet) on commit 662b85b; do not edit -->
+<!-- written by tools/datasheet.py (make datasheet) on commit 9170463; do not edit -->
 
 # noasettle-pga datasheet
 
@@ -59,15 +59,15 @@ Each row of the specification is given with the worst figure over the points tha
 
 ### 4.1 Whole stage
 
-The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in /work/ci1/build/signoff/noasettle, whose values file is dated 2026-12-25 22:56 UTC. The checkout that holds that folder was at commit fcbee85 when this datasheet was generated, and the run's verdict was SIGNOFF PASS.
+The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in /work/ci3/build/signoff/noasettle, whose values file is dated 2026-12-26 00:36 UTC. The checkout that holds that folder was at commit e93e2e7 when this datasheet was generated, and the run's verdict was SIGNOFF PASS.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | `settle_g2` | Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.049071 | % | slow_hot gain=2 | +0.0009293 | 4 | extracted ota_core, other cells schematic | met |
 | `settle_g2_mismatch` | Settling error at gain 2 over mismatch samples | at most 0.05 | 0.0085435 | % | typical gain=2 sample 8 | +0.04146 | 8 | extracted ota_core, other cells schematic | met |
 | `ota_gain` | OTA open-loop DC gain | at least 66 | 66.603 | dB | slow_hot | +0.6027 | 4 | extracted ota_core, other cells schematic | met |
-| `thd_g2` | THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.534 | dBc | slow gain=2 | +5.534 | 4 | extracted ota_core, other cells schematic | met |
-| `thd_g2_mismatch` | THD at gain 2 over mismatch samples | at most -66 | -88.4 | dBc | typical gain=2 sample 3 | +22.4 | 4 | extracted ota_core, other cells schematic | met |
+| `thd_g2` | THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.529 | dBc | slow gain=2 | +5.529 | 4 | extracted ota_core, other cells schematic | met |
+| `thd_g2_mismatch` | THD at gain 2 over mismatch samples | at most -66 | -88.415 | dBc | typical gain=2 sample 3 | +22.42 | 4 | extracted ota_core, other cells schematic | met |
 | `noise_g2_typical` | Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.59 | uV | typical gain=2 | +10.41 | 1 | extracted ota_core, other cells schematic | met |
 | `noise_g2_slow_hot` | Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.17 | uV | slow_hot gain=2 | +3.83 | 1 | extracted ota_core, other cells schematic | met |
 | `wake_time` | From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | +0.0226 | 4 | extracted ota_core, other cells schematic | met |
@@ -91,7 +91,7 @@ The rows of `signoff/noasettle.toml` are given below. They come from `signoff ru
 
 ### 4.2 OTA core alone
 
-The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in /work/ci1/build/signoff/ota_core, whose values file is dated 2026-12-25 23:03 UTC. The checkout that holds that folder was at commit fcbee85 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
+The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in /work/ci3/build/signoff/ota_core, whose values file is dated 2026-12-26 00:44 UTC. The checkout that holds that folder was at commit e93e2e7 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ The input common-mode runs are given below (settling error at 80 ns and the tail
 
 ## 7 Typical performance
 
-The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit 662b85b, one run folder each under build/datasheet. They are not rows of the specification.
+The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit 9170463, one run folder each under build/datasheet. They are not rows of the specification.
 
 ### 7.1 Settling
 
@@ -175,7 +175,7 @@ The error at that instant, read from the same waveforms, is given below.
 
 ![spectrum](datasheet/thd.png)
 
-*Figure 2. Spectrum of the 64-sample record at gain 2, 1.0 Vpp differential output, THD -89.0 dBc and SFDR 89.3 dB. Bench thd, typical corner, ota_core extracted, other cells schematic, run folder build/datasheet/thd.*
+*Figure 2. Spectrum of the 64-sample record at gain 2, 1.0 Vpp differential output, THD -89.0 dBc and SFDR 89.4 dB. Bench thd, typical corner, ota_core extracted, other cells schematic, run folder build/datasheet/thd.*
 
 ### 7.3 Noise
 
