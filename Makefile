@@ -20,7 +20,7 @@ include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: all sim wake probes cffc crossings test pytest signoff clean layout layout-gds layout-png
+.PHONY: all sim wake probes settle-long cffc crossings test pytest signoff clean layout layout-gds layout-png
 
 all: netlist cosim
 
@@ -54,6 +54,11 @@ wake: netlist cosim
 probes: netlist cosim
 	$(call sim_bench,settle_probes,$(SIM_AT) --schematic)
 	$(call sim_bench,wake_probes,$(SIM_AT) --at dvdd=$(VDD) --schematic)
+
+# the settle bench after 20 us of running, at slow_hot; reported
+settle-long: netlist
+	signoff sim $(SIGNOFF_CONFIG) settle_long --corner slow_hot --at gain=2 --samples 0 --out $(BUILD)/settle_long
+	@grep -E '^[a-z_0-9]+ = ' $(BUILD)/settle_long/spec/settle_long/*/run.log
 
 # the kick against static kick plates, at every gain; reported
 cffc: netlist

@@ -1,20 +1,21 @@
 * cffc.sp  settling time with and without the kick
 * ------------------------------------------------------------------
 * Two copies of the stage run side by side from the same clocks and
-* input: xdut is the stage as built, xstatic the same cells with the
+* inputs: xdut is the stage as built, xstatic the same cells with the
 * OTA's kick plates tied at their sampling levels, so its lines never
 * move. Each reports the time from the start of a 500 ns amplify phase
 * to the last time its output leaves a 0.05% band around its own final
 * value. The figures are reported, not judged.
 * ------------------------------------------------------------------
 .param vin_cm = 0
+.include $ROOT/benches/clocks/settle.inc
 .include $ROOT/benches/settle_stage.inc
 .include $ROOT/benches/stage_open.inc
 
 * static copy with its own reference and input
 iref2 vref siref 10u
-vsip ssp svcm {vin_step / 2}
-vsin ssn svcm {-vin_step / 2}
+vsip ssp svcm pwl(0 {vin_low} {flip1} {vin_low} {flip1 + 0.6n} {vin_high})
+vsin ssn svcm pwl(0 {vin_high} {flip1} {vin_high} {flip1 + 0.6n} {vin_low})
 rssp ssp sinp 1k
 rssn ssn sinn 1k
 

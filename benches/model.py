@@ -15,7 +15,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import judge  # noqa: E402
 import sndr  # noqa: E402
+from measure_io import MeasureError  # noqa: E402
 
 ROOT = os.getcwd()
 GAINS = (1, 2, 4, 8)
@@ -186,6 +188,25 @@ def run_model(binary, args, name, needed, env):
     return read_figures(text, needed, name)
 
 
+# ---------------------------------------------------------------- transistor step
+
+def judged_step(path):
+    """The settle bench's positive judged phase, the step that the model runs.
+
+    The model holds no memory of the sample before, so it is compared
+    with the positive step; the negative one is printed beside it.
+    """
+    columns = judge.read_columns(path, ("vout", "vocm", "p2"))
+    phases = judge.stretched_phases(judge.amplify_phases(columns["time"], columns["p2"]))
+    results = [judge.judge_phase(columns, phase) for phase in phases]
+    positive = [result for result in results if result["final"] > 0]
+    negative = [result for result in results if result["final"] < 0]
+    if len(positive) != 1 or len(negative) != 1:
+        raise BenchError(f"{path}: {len(positive)} positive and {len(negative)} negative judged phases")
+    return {"err_pct": positive[0]["err_pct"], "vout_final": positive[0]["final"],
+            "vout_cm80": positive[0]["cm80"], "err_neg_pct": negative[0]["err_pct"]}
+
+
 # ---------------------------------------------------------------- main
 
 def main():
@@ -203,13 +224,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
             "step": pool.submit(run_deck, "benches/settle.sp", "step", {"gain": 2}, env,
-                                ("err_pct", "vout_final", "vout_cm80", "tail_amp_v", "sink_amp_v")),
+                                ("tail_amp_v", "sink_amp_v")),
         }
         for gain in (1, 4, 8):
             jobs[gain] = pool.submit(run_deck, "benches/model_loop.sp", f"loop_g{gain}",
                                      {"gain": gain}, env, LOOP_FIGURES)
         step = jobs["step"].result()
         loops = {gain: jobs[gain].result() for gain in (1, 4, 8)}
+    step.update(judged_step(os.path.join(env["SIGNOFF_DIR"], "settle.txt")))
     loops[2] = run_deck("benches/model_loop.sp", "loop_g2",
                         {"gain": 2, "line_tail": step["tail_amp_v"], "line_sink": step["sink_amp_v"]},
                         env, LOOP_FIGURES)
@@ -236,6 +258,7 @@ def main():
     loop2 = loops[2]
     print(f"agree_pct = {agree:.6g}")
     print(f"err_transistor_pct = {step['err_pct']:.6g}")
+    print(f"err_transistor_neg_pct = {step['err_neg_pct']:.6g}")
     print(f"err_model_pct = {model_step['err_pct']:.6g}")
     print(f"vout_final_transistor = {step['vout_final']:.6g}")
     print(f"vout_final_model = {model_step['vout_final']:.6g}")
@@ -259,6 +282,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, sndr.MeasureError) as error:
+    except (BenchError, MeasureError, sndr.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@
 set num_threads=1
 set numdgt=12
 save v(pd) v(ready) v(outp) v(outn)
-tran 0.5n 5800n uic
+tran 0.5n $&record_end 0 10n uic
 let vout = v(outp) - v(outn)
 wrdata wake_wave.txt v(pd) v(ready) vout
 meas tran ready_rise when v(ready)=0.9 rise=1

@@ -1,24 +1,29 @@
 * ------------------------------------------------------------------
-* settle_judge.inc  judged amplify phase of the settle benches
+* settle_judge.inc  judged amplify phases of the settle benches
 * ------------------------------------------------------------------
+* benches/judge.py reads settle.txt and judges the sample 80 ns into
+* each 500 ns amplify phase against the end of that phase. The lines
+* and the output stack are read here, in the positive judged phase.
+* The step limit is 10 ns, and the tick source of the clocks keeps the
+* step at 0.5 ns from the start of each judged phase to its sample.
 .control
-save v(outp) v(outn) v(xdut.tailg) v(xdut.sinkg) v(avdd)
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(p2) v(xdut.tailg) v(xdut.sinkg) v(avdd)
 + v(xdut.xota.fold2) v(xdut.xota.sink1) v(xdut.xota.tail)
-tran 0.5n 2800n uic
+tran 0.5n $&record_end 0 10n uic
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
+let p2 = v(p2)
+wrdata settle.txt vout vocm p2
 
-* judged phase: amplify from 2299.5 ns (benches/clocks/settle.inc), the
-* sample 80 ns into it, the final value near its end; the lines are read
-* late in amplify and late in the sampling phase before it
-let t_amp   = 2299.5n
+* positive judged phase; the lines are read late in amplify and late in
+* the sampling phase before it
+let t_amp   = judged_amp1
 let t_judge = t_amp + 80n
-let t_final = 2799n
-let t_line_amp = 2370n
-let t_line_smp = 2270n
-meas tran v80 find vout at=$&t_judge
-meas tran vfinal find vout at=$&t_final
-meas tran vcm80 find vocm at=$&t_judge
+let t_line_amp = t_amp + 70.5n
+let t_line_smp = t_amp - 29.5n
 meas tran tail_amp find v(xdut.tailg) at=$&t_line_amp
 meas tran tail_smp find v(xdut.tailg) at=$&t_line_smp
 meas tran sink_amp find v(xdut.sinkg) at=$&t_line_amp
@@ -39,13 +44,9 @@ let vds_ncascode_mv = 1000 * (outn80 - sink80)
 let vds_sink_mv = 1000 * sink80
 let vds_tail_mv = 1000 * tail80
 
-let err_pct = 100 * abs(v80 - vfinal) / abs(vfinal)
 let kick_tail_mv = 1000 * (tail_amp - tail_smp)
 let kick_sink_mv = 1000 * (sink_amp - sink_smp)
 let line_drift_mv = 1000 * (tail_amp - tail_early)
-echo "err_pct = $&err_pct"
-echo "vout_final = $&vfinal"
-echo "vout_cm80 = $&vcm80"
 echo "kick_tail_mv = $&kick_tail_mv"
 echo "kick_sink_mv = $&kick_sink_mv"
 echo "line_drift_mv = $&line_drift_mv"
@@ -56,6 +57,8 @@ echo "vds_pcascode_mv = $&vds_pcascode_mv"
 echo "vds_ncascode_mv = $&vds_ncascode_mv"
 echo "vds_sink_mv = $&vds_sink_mv"
 echo "vds_tail_mv = $&vds_tail_mv"
-* CPU time of this run, read by tools/results_table.py
+* simulated and CPU time of this run, read by tools/results_table.py
+let sim_us = 1e6 * time[length(time) - 1]
+echo "sim_us = $&sim_us"
 rusage time
 .endc

@@ -4,6 +4,7 @@
 * with --schematic (make probes), never in sign-off.
 * ------------------------------------------------------------------
 .param vin_cm = 0
+.include $ROOT/benches/clocks/settle.inc
 .include $ROOT/benches/settle_stage.inc
 
 .control

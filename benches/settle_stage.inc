@@ -2,10 +2,11 @@
 * settle_stage.inc  stage, clocks and held input of the settle benches
 * ------------------------------------------------------------------
 * Whole stage from a cold supply: bias and hold for four cycles, as the
-* sequencer gives them, six free cycles, then a sampling phase and a
-* 500 ns amplify phase from 2299.5 ns. The including deck sets vin_cm.
+* sequencer gives them, and free cycles with a negative input. Two
+* judged cycles follow, each with a 500 ns amplify phase: a positive
+* step after the negative samples, then a negative step after it. The
+* including deck sets vin_cm and includes the clocks first.
 .include $ROOT/build/netlist/pga.spice
-.include $ROOT/benches/clocks/settle.inc
 
 .param vout_step = 0.8
 .param vin_step  = {vout_step / gain}
@@ -25,9 +26,15 @@ vclk  clk_en 0 pwl(0 0 1000n 0 1000.2n {vdd})
 vgs1  gs1    0 {g1level}
 vgs0  gs0    0 {g0level}
 
-* held input through 1 kOhm, common mode vin_cm from vcm
-vip sp vcm {vin_cm + vin_step / 2}
-vin sn vcm {vin_cm - vin_step / 2}
+* input through 1 kOhm, common mode vin_cm from vcm
+* The sign flips in the gap before each judged cycle, so no sampled or
+* judged phase sees the edge.
+.param vin_low  = {vin_cm - vin_step / 2}
+.param vin_high = {vin_cm + vin_step / 2}
+.param flip1    = {judged_cycle1 - 1n}
+.param flip2    = {judged_cycle2 - 1n}
+vip sp vcm pwl(0 {vin_low} {flip1} {vin_low} {flip1 + 0.6n} {vin_high} {flip2} {vin_high} {flip2 + 0.6n} {vin_low})
+vin sn vcm pwl(0 {vin_high} {flip1} {vin_high} {flip1 + 0.6n} {vin_low} {flip2} {vin_low} {flip2 + 0.6n} {vin_high})
 rsp sp inp 1k
 rsn sn inn 1k
 

@@ -2,10 +2,13 @@
 * ------------------------------------------------------------------
 * The sequencer is co-simulated through d_cosim. pd is released just
 * after a p1 edge at gain 1, then the pins step to gains 2, 4 and 8.
-* The step to gain 2 lands 40 ns into an amplify phase. Each gain is
-* judged on the first sample after ready rises again.
+* The step to gain 2 lands 40 ns into an amplify phase. The first
+* amplify phase after each rise of ready is stretched to 500 ns, and
+* benches/judge.py judges its sample against the end of that phase and
+* against its nominal gain.
 * ------------------------------------------------------------------
 .include $ROOT/build/netlist/pga.spice
+.include $ROOT/benches/clocks/stage.inc
 .model seq_logic d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=1n
 .include $ROOT/rtl/seq_cosim.inc
 
@@ -17,20 +20,17 @@ vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 vref  vref 0 {vdd}
 iref  vref iref 10u
 
-* pins
+* pins: gain 2 in cycle 11, gain 4 in cycle 19, gain 8 in cycle 27
 vpd pd 0 pwl(0 {dvdd} 202n {dvdd} 202.2n 0)
-vg1 g1 0 pwl(0 0 3650n 0 3650.2n {dvdd})
-vg0 g0 0 pwl(0 0 2139.5n 0 2139.7n {dvdd} 3650n {dvdd} 3650.2n 0 5150n 0 5150.2n {dvdd})
+vg1 g1 0 pwl(0 0 4653n 0 4653.2n {dvdd})
+vg0 g0 0 pwl(0 0 2741n 0 2741.2n {dvdd} 4653n {dvdd} 4653.2n 0 6654.5n 0 6654.7n {dvdd})
 
-* phase clocks
-vp1  p1  0 pulse(0 {vdd} 0 0.2n 0.2n 97.6n 200n)
-vp1d p1d 0 pulse(0 {vdd} 0 0.2n 0.2n 98.4n 200n)
-vp2  p2  0 pulse(0 {vdd} 99.4n 0.2n 0.2n 98.4n 200n)
-vp2d p2d 0 pulse(0 {vdd} 99.4n 0.2n 0.2n 99.0n 200n)
-
-* held input through 1 kOhm around vcm
-vip sp vcm {vin_diff / 2}
-vin sn vcm {-vin_diff / 2}
+* input through 1 kOhm around vcm, its sign flipped in the hold after
+* each gain change so that the gains are judged on alternate signs
+vip sp vcm pwl(0 {vin_diff / 2} 3400.5n {vin_diff / 2} 3401.1n {-vin_diff / 2}
++ 5402n {-vin_diff / 2} 5402.6n {vin_diff / 2} 7403.5n {vin_diff / 2} 7404.1n {-vin_diff / 2})
+vin sn vcm pwl(0 {-vin_diff / 2} 3400.5n {-vin_diff / 2} 3401.1n {vin_diff / 2}
++ 5402n {vin_diff / 2} 5402.6n {-vin_diff / 2} 7403.5n {-vin_diff / 2} 7404.1n {vin_diff / 2})
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -41,46 +41,23 @@ cl2 outn 0 1p
 
 .option method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(ready) v(gs1) v(gs0)
-tran 0.5n 6800n uic
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(p2) v(ready) v(pd)
+tran 0.5n $&record_end 0 10n uic
 let vout = v(outp) - v(outn)
-* the .param is not visible here
-let vid = 0.1
-
-* ready rises once after the wake and once after each gain change
+let vocm = (v(outp) + v(outn)) / 2
+let p2 = v(p2)
+let ready = v(ready)
+let pd = v(pd)
+wrdata stage.txt vout vocm p2 ready pd
 meas tran ready1 when v(ready)=0.9 rise=1
-meas tran ready2 when v(ready)=0.9 rise=2
-meas tran ready3 when v(ready)=0.9 rise=3
-meas tran ready4 when v(ready)=0.9 rise=4
-
-* first amplify sample after each rise: 179.5 ns into that cycle
-let t1 = floor(ready1 / 200n) * 200n + 179.5n
-let t2 = floor(ready2 / 200n) * 200n + 179.5n
-let t3 = floor(ready3 / 200n) * 200n + 179.5n
-let t4 = floor(ready4 / 200n) * 200n + 179.5n
-meas tran v1 find vout at=$&t1
-meas tran v2 find vout at=$&t2
-meas tran v4 find vout at=$&t3
-meas tran v8 find vout at=$&t4
-meas tran code2 find v(gs0) at=$&t2
-
-let gain_g1 = v1 / vid
-let gain_g2 = v2 / vid
-let gain_g4 = v4 / vid
-let gain_g8 = v8 / vid
-let err1 = 100 * abs(gain_g1 / 1 - 1)
-let err2 = 100 * abs(gain_g2 / 2 - 1)
-let err4 = 100 * abs(gain_g4 / 4 - 1)
-let err8 = 100 * abs(gain_g8 / 8 - 1)
-let gain_err_pct = max(max(err1, err2), max(err4, err8))
 let ready_us = ready1 * 1e6
-echo "gain_g1 = $&gain_g1"
-echo "gain_g2 = $&gain_g2"
-echo "gain_g4 = $&gain_g4"
-echo "gain_g8 = $&gain_g8"
-echo "gain_err_pct = $&gain_err_pct"
 echo "first_ready_us = $&ready_us"
-* CPU time of this run, read by tools/results_table.py
+* simulated and CPU time of this run, read by tools/results_table.py
+let sim_us = 1e6 * time[length(time) - 1]
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

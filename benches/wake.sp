@@ -1,7 +1,8 @@
 * wake.sp  power-down release to the first settled sample
 * ------------------------------------------------------------------
 * Both releases are judged: the time to the first amplify sample after
-* ready and that sample's error against the settled output.
+* ready, that sample's error against the end of its own amplify phase,
+* and its output common mode against a sample later in the burst.
 * ------------------------------------------------------------------
 .include $ROOT/benches/wake_stage.inc
 .include $ROOT/benches/wake_judge.inc

@@ -188,6 +188,68 @@ it. Status is taken from the runs named in section 2.
        took 31 min 25 s (commit b7ff3a7) and 36 min 22 s (commit e93e2e7)
        on a fresh clone, over the 30-minute aim.
      - the CPU-time table of the README and the pending list.
+   * - R19
+     - The wake bench judged the first sample after ready against the
+       80 ns sample five cycles later, which carries the same error, and
+       read 0.02 to 0.04% where the sample was 0.060% from its own final
+       value at slow_hot.
+     - serious
+     - The clocks stretch the first amplify phase after each ready to
+       500 ns, and benches/judge.py holds its 80 ns sample against the
+       end of that phase. The common mode is regulated through hold
+       (R23).
+     - wake bench (wake_error) at every corner, and its crossings.
+   * - R20
+     - Only a positive step after a positive sample was judged. A
+       negative step gave 0.053% at slow_hot.
+     - serious
+     - The settle bench runs two judged phases in one transient, a
+       positive step after negative samples and then a negative step, and
+       err_pct is the worse. Settling margin at slow_hot is the next piece
+       of work.
+     - settle_g2, settle_g2_mismatch and settle_g8.
+   * - R21
+     - The kicked lines were judged 1.3 us after byp opened, while the
+       sink line's time constant is 6 to 18 us, so a sample deep in a
+       burst saw other line levels.
+     - moderate
+     - The line reference and bp1 settle before byp opens and the kick
+       halves are matched; ``make settle-long`` runs the settle bench
+       after 20 us of running at slow_hot.
+     - the line drift of the THD bench (check_line_drift) and
+       ``make settle-long``.
+   * - R22
+     - The mismatch samples ran at typical, where settling had ten times
+       the margin that it has at slow_hot.
+     - moderate
+     - The settle_g2_mismatch row draws its 8 samples at slow_hot.
+     - settle_g2_mismatch.
+   * - R23
+     - Hold tied the outputs to the vcmi tap, which the OTA's common-mode
+       imbalance dragged to 1.2 to 1.7 V, so the first samples after
+       ready and after a gain change started from a preset set by three
+       mirror ratios.
+     - serious
+     - Hold shorts the outputs to each other only, the CMFB clocks run
+       whenever en is high, and the first sample after each gain change
+       is judged like the wake sample (own row gain_change).
+     - wake bench (err_pct, cm_shift_mv) and stage bench
+       (gain_change_err_pct) at every corner.
+   * - R24
+     - The vcm pin reached the divider only when byp opened, so a release
+       10 us after power-on left it near 0.25 V under the largest load.
+     - moderate
+     - The vcm pin sits on vcmi from the first bias cycle. The wake bench
+       releases pd 10 us after the supply ramp with the pin uncharged and
+       loaded by 20 pF and 10 nA.
+     - wake bench, first release.
+   * - R25
+     - .ci/run took 272 CPU-minutes, well over two hours on two cores.
+     - serious
+     - Shorter runs and fewer wasted time steps, never fewer rows,
+       corners, samples or record cycles.
+     - the CPU time of .ci/run in the README, with each bench's
+       simulated and CPU time.
    * - C1
      - A skewed pin change 01 to 10 passes the code 11, and ready rises
        with gs = 11 for a sample at gain 8.

@@ -157,6 +157,7 @@ def test_lowest_is_worst_for_a_minimum(order):
 
 def test_table_line_of_the_tool(tmp_path):
     run = make_run(tmp_path)
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
     result = subprocess.run([sys.executable, str(TOOL), str(run), "--tables"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
@@ -263,16 +264,19 @@ def write_wave(path, times, *vectors):
 
 
 def test_settle_error_of_an_exponential(tmp_path):
-    instants = {"t_amp": 100e-9, "t_final": 900e-9, "delay": 80e-9}
     times = np.linspace(0, 1000e-9, 20001)
     tau = 10e-9
     vout = np.where(times < 100e-9, 0.0, -0.8 * (1 - np.exp(-(times - 100e-9) / tau)))
+    p2 = 1.8 * np.clip((times - 99.9e-9) / 0.2e-9, 0, 1) * np.clip((700.1e-9 - times) / 0.2e-9, 0, 1)
     path = tmp_path / "wave.txt"
-    write_wave(path, times, vout)
-    read_times, (read_vout,) = datasheet_plots.read_wave(str(path), 1)
-    error, final = datasheet_plots.settle_error(read_times, read_vout, instants)
-    assert final == pytest.approx(-0.8, rel=1e-6)
-    assert error == pytest.approx(100 * np.exp(-8), rel=1e-3)
+    rows = [f"{t:.12e} {v:.12e} 0.9 {p:.12e}" for t, v, p in zip(times, vout, p2)]
+    path.write_text("time vout vocm p2\n" + "\n".join(rows) + "\n")
+    columns, result = datasheet_plots.judged_phase(str(path))
+    assert result["final"] == pytest.approx(-0.8, rel=1e-6)
+    assert result["err_pct"] == pytest.approx(100 * np.exp(-8), rel=1e-3)
+    path.write_text("time vout vocm p2\n0 0 0.9 0\n1e-9 0 0.9 0\n")
+    with pytest.raises(datasheet.DatasheetError, match="0 judged amplify phases"):
+        datasheet_plots.judged_phase(str(path))
 
 
 def test_wave_with_wrong_columns_fails(tmp_path):
@@ -329,4 +333,20 @@ def test_schematic_cells_from_the_log(tmp_path):
 def test_missing_plot_runs_fail(tmp_path):
     config = datasheet.read_config(str(ROOT / "signoff" / "noasettle.toml"))
     with pytest.raises(datasheet.DatasheetError):
-        datasheet_plots.collect(str(tmp_path), config)
+        datasheet_plots.collect(str(tmp_path), datasheet.thd_record(config), config["library"]["cells"])
+
+
+# ---------------------------------------------------------------- folder names
+
+def test_folder_named_relative_to_its_checkout(tmp_path):
+    other = tmp_path / "clone"
+    (other / "build" / "signoff").mkdir(parents=True)
+    subprocess.run(["git", "init", "-q", str(other)], check=True)
+    shown = datasheet.shown_path(str(other / "build" / "signoff"), root=str(ROOT))
+    assert shown == "build/signoff"
+    assert datasheet.shown_path(str(ROOT / "build" / "x"), root=str(ROOT)) == "build/x"
+
+
+def test_folder_in_no_checkout_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="in no other"):
+        datasheet.shown_path(str(tmp_path), root=str(ROOT))

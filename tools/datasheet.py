@@ -12,6 +12,10 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet_plots  # noqa: E402
+from datasheet_plots import DatasheetError  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -23,9 +27,6 @@ PINS_HEADING   = "## 4 Pins"
 PINS_HEADER    = ["Pin", "Direction", "Function"]
 CROSSINGS_NAME = "noasettle-pga crossing results"
 
-
-class DatasheetError(Exception):
-    """An input that is missing, garbled or does not match its configuration."""
 
 
 # ---------------------------------------------------------------- configuration
@@ -500,9 +501,19 @@ def conditions_table(corners):
 
 
 def shown_path(path, root=ROOT):
+    """PATH as the project names it: relative to this checkout, or to the
+    checkout that holds it. A folder in no checkout is refused, so no
+    machine's path reaches the datasheet."""
     path = os.path.abspath(path)
     relative = os.path.relpath(path, root)
-    return path if relative.startswith("..") else relative
+    if not relative.startswith(".."):
+        return relative
+    try:
+        top = subprocess.run(["git", "-C", path, "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise DatasheetError(f"{path}: outside this checkout and in no other")
+    return os.path.relpath(path, top)
 
 
 def run_section(section, run, root=ROOT):
@@ -602,6 +613,57 @@ def document(context):
 
 # ---------------------------------------------------------------- main
 
+def plots_section(data, figures, out, layout, commit, root=ROOT):
+    folder = shown_path(data["folder"], root)
+    here = os.path.dirname(os.path.abspath(out))
+    link = os.path.relpath(os.path.abspath(figures), here)
+    picture = os.path.join(root, "doc", "ota_core_layout.png")
+    if not os.path.isfile(picture):
+        raise DatasheetError(f"{picture}: no layout picture")
+    text = ["## 7 Typical performance", "",
+            "The plots below come from runs of `signoff sim` that `make datasheet` makes at the "
+            f"typical corner (tt, 1.8 V, 27 C) on commit {commit}, one run folder each under "
+            f"{folder}. They are not rows of the specification.", "",
+            "### 7.1 Settling", "",
+            f"![settling]({link}/settle.png)", "",
+            figure_caption(1, "Differential output (left) and its error against the final value (right) "
+                           "in the judged amplify phase, for a 0.8 V differential step at each gain. "
+                           f"Bench plot_settle (the settle bench's stage and timing), typical corner, "
+                           f"{data['settle_cells']}, run folder {folder}/settle. The dotted line is "
+                           f"{data['sample_ns']:g} ns into amplify."), "",
+            "The error at that instant, read from the same waveforms, is given below.", ""]
+    lines = [[gain, f"{final:.4f}", f"{error:.3g}"] for gain, (error, final) in data["errors"].items()]
+    text += markdown_table(["Gain", "Final value (V)", "Error 80 ns into amplify (%)"], lines)
+
+    text += ["", "### 7.2 Distortion", "",
+             f"![spectrum]({link}/thd.png)", "",
+             figure_caption(2, f"Spectrum of the {len(data['thd_samples'])}-sample record at gain 2, "
+                            f"1.0 Vpp differential output, THD {data['thd_dbc']:.1f} dBc and SFDR "
+                            f"{data['sfdr_dbc']:.1f} dB. Bench thd, typical corner, "
+                            f"{data['thd_cells']}, run folder {folder}/thd."), "",
+             "### 7.3 Noise", "",
+             f"![noise shares]({link}/noise.png)", "",
+             figure_caption(3, "Shares of the output noise power that .noise gives in amplify, by device group, "
+                            "at gain 2. "
+                            f"The estimate is {data['noise_vin']:.1f} uV input-referred, from "
+                            f"{data['noise_ktc']:.1f} uV of sampled kT/C and {data['noise_ota']:.1f} uV "
+                            f"from the OTA. Bench noise, typical corner, {data['noise_cells']}, run "
+                            f"folder {folder}/noise."), "",
+             "The noise run uses the schematics, because the extraction renumbers the OTA's devices "
+             "and the groups would then match none of them.", "",
+             "### 7.4 Wake", "",
+             f"![wake]({link}/wake.png)", "",
+             figure_caption(4, "Power-down release, ready and the differential output with a held input "
+                            "at gain 2, for both releases of the wake bench's pd pattern. Bench plot_wake "
+                            "(the wake bench's stage and sequencer), typical corner, "
+                            f"{data['wake_cells']}, run folder {folder}/wake."), "",
+             "### 7.5 Layout", "",
+             f"![ota_core layout]({os.path.relpath(picture, here)})", "",
+             figure_caption(5, f"The drawn OTA core, {layout[0]:g} x {layout[1]:g} um, as `make layout-png` "
+                            "pictures the GDS that layout/ota_core.tcl draws."), ""]
+    return text
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Write the datasheet from sign-off runs and plot runs.")
     parser.add_argument("runs", nargs="*",
@@ -623,10 +685,9 @@ def main(argv):
             print("\n".join(run_section(section, run)))
         return 0
 
-    import datasheet_plots
     commit = git_commit(ROOT) or "not in a git checkout"
     config = read_config(os.path.join(ROOT, "signoff", f"{runs[0]['name']}.toml"))
-    data = datasheet_plots.collect(args.plots, config)
+    data = datasheet_plots.collect(args.plots, thd_record(config), config.get("library", {}).get("cells", []))
     context = {
         "root":      ROOT,
         "commit":    commit,
@@ -636,7 +697,7 @@ def main(argv):
     }
     layout = layout_size(args.layout_log)
     sizes = datasheet_plots.draw(data, args.figures)
-    context["plots"] = datasheet_plots.section(data, args.figures, args.out, layout, commit)
+    context["plots"] = plots_section(data, args.figures, args.out, layout, commit)
     with open(args.out, "w") as handle:
         handle.write(document(context))
     for name, size in sizes.items():
@@ -654,7 +715,4 @@ def entry(argv):
 
 
 if __name__ == "__main__":
-    # Run as the module datasheet, so that datasheet_plots shares its error class.
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import datasheet
-    sys.exit(datasheet.entry(sys.argv[1:]))
+    sys.exit(entry(sys.argv[1:]))

@@ -10,11 +10,17 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from datasheet import ROOT, DatasheetError  # noqa: E402
-
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import judge  # noqa: E402
 import thd  # noqa: E402
 from measure_io import MeasureError  # noqa: E402
+
+
+
+class DatasheetError(Exception):
+    """An input that is missing, garbled or does not match its configuration."""
+
 
 FIGURE_SIZE = (6, 3.5)
 FIGURE_DPI  = 100
@@ -120,35 +126,17 @@ def read_wave(path, vectors):
     return times, [data[:, 2 * column + 1] for column in range(vectors)]
 
 
-def judge_instants(path):
-    """Start of the judged amplify phase and the final-value instant."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file")
-    with open(path) as handle:
-        text = handle.read()
-    instants = {}
-    for name in ("t_amp", "t_final"):
-        match = re.search(rf"^let {name}\s*=\s*([0-9.]+)n\s*$", text, re.M)
-        if not match:
-            raise DatasheetError(f"{path}: no 'let {name} = ...n'")
-        instants[name] = float(match.group(1)) * 1e-9
-    match = re.search(r"^let t_judge\s*=\s*t_amp \+ ([0-9.]+)n\s*$", text, re.M)
-    if not match:
-        raise DatasheetError(f"{path}: no 'let t_judge = t_amp + ...n'")
-    instants["delay"] = float(match.group(1)) * 1e-9
-    return instants
-
-
-def settle_error(times, vout, instants):
-    """Error at the judged instant against the final value, in percent."""
-    start = instants["t_amp"]
-    if times[0] > start or times[-1] < instants["t_final"]:
-        raise DatasheetError("the waveform does not span the judged amplify phase")
-    judged = np.interp(start + instants["delay"], times, vout)
-    final = np.interp(instants["t_final"], times, vout)
-    if final == 0:
-        raise DatasheetError("the final value is zero")
-    return 100 * abs(judged - final) / abs(final), final
+def judged_phase(path):
+    """The settle wave's one judged amplify phase, as benches/judge.py reads it."""
+    try:
+        columns = judge.read_columns(path, ("vout", "vocm", "p2"))
+        phases = judge.stretched_phases(judge.amplify_phases(columns["time"], columns["p2"]))
+        if len(phases) != 1:
+            raise DatasheetError(f"{path}: {len(phases)} judged amplify phases, expected 1")
+        result = judge.judge_phase(columns, phases[0])
+    except MeasureError as error:
+        raise DatasheetError(str(error))
+    return columns, result
 
 
 def crossings(times, values, level, rising):
@@ -205,20 +193,20 @@ def save(figure, path):
     return size
 
 
-def plot_settle(waves, instants, path):
-    """waves: gain to (times, vout); left the output, right the error."""
+def plot_settle(waves, path):
+    """waves: gain to (columns, judged phase); left the output, right the error."""
     plt = pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
-    start = instants["t_amp"]
-    for gain, (times, vout) in waves.items():
-        final = np.interp(instants["t_final"], times, vout)
+    for gain, (columns, result) in waves.items():
+        times, vout = columns["time"], columns["vout"]
+        start, final = result["start"], result["final"]
         window = (times >= start - 20e-9) & (times <= start + 300e-9)
         shown = 1e9 * (times[window] - start)
         left.plot(shown, vout[window], label=f"gain {gain}", linewidth=1)
         error = 100 * np.abs(vout[window] - final) / abs(final)
         right.semilogy(shown, np.maximum(error, 1e-5), label=f"gain {gain}", linewidth=1)
     for axis in (left, right):
-        axis.axvline(1e9 * instants["delay"], color="grey", linestyle=":", linewidth=1)
+        axis.axvline(1e9 * judge.SAMPLE, color="grey", linestyle=":", linewidth=1)
         axis.set_xlabel("time from amplify start (ns)")
     right.axhline(0.05, color="red", linestyle="--", linewidth=1, label="0.05%")
     right.set_ylim(1e-4, 200)
@@ -298,27 +286,26 @@ def cells_text(schematic, library):
     return f"{', '.join(drawn)} extracted, other cells schematic"
 
 
-def collect(folder, config, root=ROOT):
-    """Every waveform and figure that the plots need, read before any is drawn."""
-    library = config.get("library", {}).get("cells", [])
-    data = {"folder": folder}
+def collect(folder, record, library):
+    """Every waveform and figure that the plots need, read before any is drawn.
+
+    record is the THD bench's record (samples, cycles, period) and library
+    the configuration's cell list.
+    """
+    data = {"folder": folder, "sample_ns": 1e9 * judge.SAMPLE}
     for name, bench in PLOT_RUNS.items():
         data[f"{name}_cells"] = cells_text(schematic_cells(os.path.join(folder, f"{name}.log")), library)
 
-    instants = judge_instants(os.path.join(root, "benches", "settle_judge.inc"))
     runs = gain_runs(os.path.join(folder, "settle"), "plot_settle")
     if sorted(runs) != [1, 2, 4, 8]:
         raise DatasheetError(f"{folder}/settle: runs at gains {sorted(runs)}, expected 1, 2, 4 and 8")
     waves = {}
     errors = {}
     for gain, path in runs.items():
-        times, (vout,) = read_wave(os.path.join(path, "settle_wave.txt"), 1)
-        waves[gain] = (times, vout)
-        errors[gain] = settle_error(times, vout, instants)
-    data.update(instants=instants, waves=waves, errors=errors)
+        waves[gain] = judged_phase(os.path.join(path, "settle_wave.txt"))
+        errors[gain] = (waves[gain][1]["err_pct"], waves[gain][1]["final"])
+    data.update(waves=waves, errors=errors)
 
-    from datasheet import thd_record as record_of
-    record = record_of(config)
     path = single_run(os.path.join(folder, "thd"), "thd", POINT)
     samples, result = thd_record(os.path.join(path, "thd.txt"), record)
     printed = read_figures(os.path.join(path, "post.log"))
@@ -356,7 +343,7 @@ def collect(folder, config, root=ROOT):
 def draw(data, figures):
     os.makedirs(figures, exist_ok=True)
     sizes = {
-        "settle.png": plot_settle(data["waves"], data["instants"], os.path.join(figures, "settle.png")),
+        "settle.png": plot_settle(data["waves"], os.path.join(figures, "settle.png")),
         "thd.png":    plot_thd(data["thd_samples"], data["thd_result"], data["thd_cycles"],
                                os.path.join(figures, "thd.png")),
         "noise.png":  plot_noise(data["noise_shares"], os.path.join(figures, "noise.png")),
@@ -365,55 +352,3 @@ def draw(data, figures):
                                 os.path.join(figures, "wake.png")),
     }
     return sizes
-
-
-def section(data, figures, out, layout, commit, root=ROOT):
-    from datasheet import figure_caption, markdown_table, shown_path
-    folder = shown_path(data["folder"], root)
-    here = os.path.dirname(os.path.abspath(out))
-    link = os.path.relpath(os.path.abspath(figures), here)
-    picture = os.path.join(root, "doc", "ota_core_layout.png")
-    if not os.path.isfile(picture):
-        raise DatasheetError(f"{picture}: no layout picture")
-    text = ["## 7 Typical performance", "",
-            "The plots below come from runs of `signoff sim` that `make datasheet` makes at the "
-            f"typical corner (tt, 1.8 V, 27 C) on commit {commit}, one run folder each under "
-            f"{folder}. They are not rows of the specification.", "",
-            "### 7.1 Settling", "",
-            f"![settling]({link}/settle.png)", "",
-            figure_caption(1, "Differential output (left) and its error against the final value (right) "
-                           "in the judged amplify phase, for a 0.8 V differential step at each gain. "
-                           f"Bench plot_settle (the settle bench's stage and timing), typical corner, "
-                           f"{data['settle_cells']}, run folder {folder}/settle. The dotted line is "
-                           f"{1e9 * data['instants']['delay']:g} ns into amplify."), "",
-            "The error at that instant, read from the same waveforms, is given below.", ""]
-    lines = [[gain, f"{final:.4f}", f"{error:.3g}"] for gain, (error, final) in data["errors"].items()]
-    text += markdown_table(["Gain", "Final value (V)", "Error 80 ns into amplify (%)"], lines)
-
-    text += ["", "### 7.2 Distortion", "",
-             f"![spectrum]({link}/thd.png)", "",
-             figure_caption(2, f"Spectrum of the {len(data['thd_samples'])}-sample record at gain 2, "
-                            f"1.0 Vpp differential output, THD {data['thd_dbc']:.1f} dBc and SFDR "
-                            f"{data['sfdr_dbc']:.1f} dB. Bench thd, typical corner, "
-                            f"{data['thd_cells']}, run folder {folder}/thd."), "",
-             "### 7.3 Noise", "",
-             f"![noise shares]({link}/noise.png)", "",
-             figure_caption(3, "Shares of the output noise power that .noise gives in amplify, by device group, "
-                            "at gain 2. "
-                            f"The estimate is {data['noise_vin']:.1f} uV input-referred, from "
-                            f"{data['noise_ktc']:.1f} uV of sampled kT/C and {data['noise_ota']:.1f} uV "
-                            f"from the OTA. Bench noise, typical corner, {data['noise_cells']}, run "
-                            f"folder {folder}/noise."), "",
-             "The noise run uses the schematics, because the extraction renumbers the OTA's devices "
-             "and the groups would then match none of them.", "",
-             "### 7.4 Wake", "",
-             f"![wake]({link}/wake.png)", "",
-             figure_caption(4, "Power-down release, ready and the differential output with a held input "
-                            "at gain 2, for both releases of the wake bench's pd pattern. Bench plot_wake "
-                            "(the wake bench's stage and sequencer), typical corner, "
-                            f"{data['wake_cells']}, run folder {folder}/wake."), "",
-             "### 7.5 Layout", "",
-             f"![ota_core layout]({os.path.relpath(picture, here)})", "",
-             figure_caption(5, f"The drawn OTA core, {layout[0]:g} x {layout[1]:g} um, as `make layout-png` "
-                            "pictures the GDS that layout/ota_core.tcl draws."), ""]
-    return text

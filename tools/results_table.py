@@ -17,6 +17,7 @@ import sys
 START = "<!-- results: typed out by tools/results_table.py, do not edit -->"
 END = "<!-- results end -->"
 CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+SIMULATED = re.compile(r"^sim_us = ([0-9.eE+-]+)\s*$")
 
 
 def read_table(path):
@@ -32,20 +33,26 @@ def read_table(path):
     return lines
 
 
-def last_cpu_time(path):
+def last_value(path, pattern):
     with open(path) as handle:
-        values = [float(m.group(1)) for m in map(CPU.match, handle) if m]
+        values = [float(m.group(1)) for m in map(pattern.match, handle) if m]
     return values[-1] if values else None
 
 
+def last_cpu_time(path):
+    return last_value(path, CPU)
+
+
 def cpu_times(folder):
-    """Longest and total CPU time of each bench over its runs.
+    """Longest and total CPU time of each bench over its runs, and the
+    longest simulated time of one run.
 
     A run is a folder spec/BENCH/RUN/ holding run.log, as sign-off lays
-    them out; the last 'Total analysis time' line of the log counts. A
-    command bench's run holds command.log instead, and its time is the sum
-    over the ngspice logs that it wrote there. A command bench that runs
-    no ngspice is left out.
+    them out; the last 'Total analysis time' line of the log counts, and
+    the last 'sim_us' line gives the simulated time. A command bench's run
+    holds command.log instead, and its times are the sums over the ngspice
+    logs that it wrote there. A command bench that runs no ngspice is left
+    out.
     """
     times = {}
     spec = os.path.join(folder, "spec")
@@ -60,20 +67,25 @@ def cpu_times(folder):
             log = os.path.join(run_folder, "run.log")
             if os.path.isfile(log):
                 seconds = last_cpu_time(log)
-                if seconds is None:
-                    raise SystemExit(f"results_table: no CPU time in {log}")
+                simulated = last_value(log, SIMULATED)
+                if seconds is None or simulated is None:
+                    raise SystemExit(f"results_table: no CPU time or no simulated time in {log}")
             elif os.path.isfile(os.path.join(run_folder, "command.log")):
                 logs = sorted(name for name in os.listdir(run_folder)
                               if name.endswith(".log") and name != "command.log")
-                found = [last_cpu_time(os.path.join(run_folder, name)) for name in logs]
-                found = [value for value in found if value is not None]
+                found = [os.path.join(run_folder, name) for name in logs]
+                found = [path for path in found if last_cpu_time(path) is not None]
                 if not found:
                     continue
-                seconds = sum(found)
+                seconds = sum(last_cpu_time(path) for path in found)
+                missing = [path for path in found if last_value(path, SIMULATED) is None]
+                if missing:
+                    raise SystemExit(f"results_table: no simulated time in {missing[0]}")
+                simulated = sum(last_value(path, SIMULATED) for path in found)
             else:
                 continue
-            longest, total, runs = times.get(bench, (0.0, 0.0, 0))
-            times[bench] = (max(longest, seconds), total + seconds, runs + 1)
+            longest, total, runs, span = times.get(bench, (0.0, 0.0, 0, 0.0))
+            times[bench] = (max(longest, seconds), total + seconds, runs + 1, max(span, simulated))
     if not times:
         raise SystemExit(f"results_table: no bench runs under {spec}")
     return times
@@ -87,13 +99,15 @@ def section(table, times, run_name):
              "Sign-off's status column reads 'on the schematic' for these rows all the same. "
              "The corner named is where the worst value was found.", ""]
     lines += table
-    lines += ["", "The CPU time of each bench, from the same run, is given in the next table "
-              "(one ngspice thread a run, ngspice time only; the model bench's Icarus runs "
-              "and the logic and flow benches are not counted).", "",
-              "| Bench | Runs | Longest run (s) | All runs (s) |", "|---|---|---|---|"]
+    lines += ["", "The simulated and CPU time of each bench, from the same run, is given in the "
+              "next table (one ngspice thread a run, ngspice time only; the model bench's Icarus "
+              "runs and the logic and flow benches are not counted, and a command bench's "
+              "simulated time is the sum over its ngspice runs).", "",
+              "| Bench | Runs | Simulated a run (us) | Longest run (s) | All runs (s) |",
+              "|---|---|---|---|---|"]
     for bench in sorted(times):
-        worst, total, runs = times[bench]
-        lines.append(f"| {bench} | {runs} | {worst:.0f} | {total:.0f} |")
+        worst, total, runs, span = times[bench]
+        lines.append(f"| {bench} | {runs} | {span:.3g} | {worst:.0f} | {total:.0f} |")
     lines += ["", END]
     return lines
 
