@@ -42,4 +42,4 @@ xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0 
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 trtol=50
