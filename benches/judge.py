@@ -12,7 +12,9 @@
 # the end, so only a phase stretched to at least 400 ns can be judged.
 # Without --ready every stretched phase is judged. With --ready the first
 # amplify phase after each rise of ready is judged, and it must be a
-# stretched one.
+# stretched one. With --gains, the first samples after gain changes are
+# printed for every gain and gain_change_err_pct holds those at the
+# gains where settling is bound (gain 2 unless told).
 
 import math
 import os
@@ -171,6 +173,12 @@ def figures(columns, options):
     if options.phases is not None and len(chosen) != options.phases:
         raise MeasureError(f"{len(chosen)} judged amplify phases, {options.phases} expected")
     results = [judge_phase(columns, phase) for phase in chosen]
+    if options.gains:
+        if len(options.gains) != len(results) or len(options.vin) != len(results):
+            raise MeasureError(f"{len(results)} judged phases against {len(options.gains)} gains "
+                               f"and {len(options.vin)} inputs")
+        for gain, result in zip(options.gains, results):
+            result["gain"] = gain
     lines = []
 
     for index, result in enumerate(results, 1):
@@ -216,16 +224,16 @@ def figures(columns, options):
         if options.gains:
             if not changes:
                 raise MeasureError("no judged phase follows a gain change")
-            lines.append(("gain_change_err_pct", max(result["err_pct"] for result in changes)))
+            bound = [result for result in changes if result["gain"] in options.bound_gains]
+            if not bound:
+                raise MeasureError(f"no gain change to gain {options.bound_gains} is judged")
+            for result in changes:
+                lines.append((f"change_g{result['gain']:g}_err_pct", result["err_pct"]))
+            lines.append(("gain_change_err_pct", max(result["err_pct"] for result in bound)))
 
     if options.gains:
-        gains = options.gains
-        inputs = options.vin
-        if len(gains) != len(results) or len(inputs) != len(results):
-            raise MeasureError(f"{len(results)} judged phases against {len(gains)} gains "
-                               f"and {len(inputs)} inputs")
         errors = []
-        for gain, vin, result in zip(gains, inputs, results):
+        for gain, vin, result in zip(options.gains, options.vin, results):
             measured = result["sample"] / vin
             lines.append((f"gain_g{gain:g}", measured))
             errors.append(100 * abs(measured / gain - 1))
@@ -259,6 +267,8 @@ def main(argv=None):
                         help="judged phases must end both above and below zero")
     parser.add_argument("--gains", type=number_list, help="nominal gain of each judged phase")
     parser.add_argument("--vin", type=number_list, help="signed input of each judged phase, V")
+    parser.add_argument("--bound-gains", type=number_list, default=[2.0],
+                        help="gains whose first sample after a change makes gain_change_err_pct")
     options = parser.parse_args(argv)
     if (options.gains is None) != (options.vin is None):
         raise MeasureError("--gains and --vin go together")

@@ -184,11 +184,20 @@ def test_gain_change_and_gains(tmp_path):
                   "--gains", "1,2", "--vin", "0.1,-0.1")
     assert got["err_wake_pct"] == pytest.approx(0.01, rel=2e-3)
     assert got["gain_change_err_pct"] == pytest.approx(0.04, rel=2e-3)
+    assert got["change_g2_err_pct"] == pytest.approx(0.04, rel=2e-3)
     assert got["err_pct"] == pytest.approx(0.04, rel=2e-3)
     assert got["gain_g1"] == pytest.approx(0.99999, abs=1e-4)
     assert got["gain_g2"] == pytest.approx(1.89924, abs=1e-4)
     assert got["gain_err_pct"] == pytest.approx(5.038, abs=1e-2)
     assert got["wake1_us"] == pytest.approx((499.5 + 80 - 52.25) * 1e-3, abs=1e-5)
+
+
+def test_gain_change_holds_only_bound_gains(tmp_path):
+    got = figures(tmp_path, gain_record(), "--ready", "--pd", "--gains", "1,4", "--vin", "0.1,-0.05",
+                  "--bound-gains", "4")
+    assert got["gain_change_err_pct"] == pytest.approx(0.04, rel=2e-3)
+    with pytest.raises(MeasureError, match="no gain change to gain"):
+        figures(tmp_path, gain_record(), "--ready", "--pd", "--gains", "1,4", "--vin", "0.1,-0.05")
 
 
 def test_gain_count_mismatch_fails(tmp_path):
