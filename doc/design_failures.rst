@@ -444,3 +444,166 @@ dependence of the OTA gain this leaves a slow differential tail, about
 of the disagreement at slow_hot. The model has no common-mode state, and
 a sink kick that balances the tail kick, so that the common mode stays
 at its reset level, has not been built.
+
+30 Common-mode feedback clocked through hold
+=============================================
+
+Revision 2 asks for a hold that only shorts the outputs to each other
+and resets the summing nodes to vsum, as phase 1 does, with the CMFB's
+clocks running whenever en is high and the vcm pin on vcmi from the
+first bias cycle. The first attempt did exactly that. The CMFB's clocks
+were taken from p1 and p2 gated by hold or clk_en in switches (the two
+together are high exactly while en is), the output tie to vcmi and the
+vctl preset were removed from cmfb, and the pin gate in bias_gen closed
+on en instead of when byp opens.
+
+Each attempt was judged on a scratch copy of the wake deck in which the
+first amplify phase after ready is stretched to 500 ns and the sample
+80 ns into it is compared with the end of the phase. The deck also
+prints the output common mode at 80 ns against the same instant of the
+amplify phase ten cycles later. The attempts were netlists built on
+commit c7a0334 and were not committed. All runs used the extracted core
+with the other cells as schematics, at gain 2. The design as it stands
+gave the figures below in that deck, for the first and the second
+release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First sample after ready (%)
+     - Common mode against the burst (mV)
+   * - slow_hot
+     - 0.060, 0.055
+     - -33, -21
+   * - fast
+     - 0.0089, 0.0058
+     - -111, -82
+
+Without the preset the first sample at slow_hot was 6.8% off and its
+common mode 186 mV low. vctl carries about 5 pF of source gates against
+0.37 pF of sensing and refreshed capacitance, so one refresh moves it by
+a few tens of millivolts at most. It starts the wake near avdd (1.42 V
+at slow_hot). While the sinks and the kicked lines come up after bp1
+the outputs sit at the top rail and push it to 1.5 V, and at the judged
+sample it was still 0.73 V against its level of 0.50 V. Not kept.
+
+31 Hold capacitors on the refresh
+==================================
+
+A second pair of refreshed capacitors (CHP and CHN, 1 pF each) was
+joined in parallel with CSP and CSN through gates on hold, so that a
+refresh in hold moves about five times the charge. At slow_hot vctl was
+then 0.60 V when hold fell, but the first sample was still 0.58% off
+with its common mode 201 mV low, and at fast 0.15% off and 377 mV low.
+vctl's balance in hold differs from its balance in amplify, and after
+hold CSP and CSN alone move the difference at about 10 mV of vctl a
+cycle. Not kept.
+
+32 Hold capacitors stretched past hold
+=======================================
+
+CHP and CHN then stayed on after hold fell, until an RC stretch in cmfb
+ran out (a PMOS charges 1 pF while hold is high, 0.36 MOhm of
+res_high_po empties it, and an inverter trips near 0.7 RC). The stretch
+ended 343 ns after hold at slow_hot and 236 ns at fast. The first
+sample was 0.043% off at slow_hot with its common mode 22 mV high, and
+0.027% at fast with it 248 mV low. Not kept, since fast missed both
+goals.
+
+33 Larger hold capacitors and a longer stretch
+===============================================
+
+With 2 pF in CHP and CHN and 0.47 MOhm in the stretch, the stretch
+ended 450 ns after hold at slow_hot and 309 ns at fast. The first
+sample was 0.066% off at slow_hot (common mode 51 mV low) and 0.010% at
+fast (70 mV high). At fast the capacitors left 9 ns into the second
+open amplify phase, in the middle of a transfer. The settle bench on
+this design gave 0.0477% at slow_hot and 0.0110% at fast. Not kept.
+
+34 Stretch released in phase 1 only
+====================================
+
+A transmission gate on p1 was added between the stretch and the gates
+of CHP and CHN, so that the capacitors can only leave in a refresh
+phase, and the stretch was set to 0.49 MOhm. The figures are given in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stretch after hold (ns)
+     - First sample (%)
+     - Common mode against the burst (mV)
+   * - slow_hot
+     - 472
+     - 0.070
+     - -54
+   * - slow
+     - 492
+     - 0.028
+     - -134
+   * - fast
+     - 399
+     - 0.0070
+     - +8
+
+Fast met the error goal, and its common mode was 8 mV from the burst's
+against the goal of 5 mV. The two slow corners met neither goal. At slow_hot vcmi was
+19 mV and at slow 25 mV below its level in the burst. Each refresh of
+2.2 pF across a large error takes its charge from vcmi, and the 20 pF
+on the vcm pin, now on vcmi through the wake, holds that error with a
+time constant of about 0.16 us. At slow the stretch also ended 7 ns
+before the judged amplify phase. On the rewritten wake bench (release
+10 us after power-on with the vcm pin uncharged, then a second release
+with the input negative) the first samples were 0.087% and 0.050% off
+at slow_hot, with their common mode 77 and 21 mV low, and 0.0055% and
+0.0064% at fast, within 7 mV. Not kept.
+
+35 Smaller hold capacitors with the latch
+==========================================
+
+The same design with 1 pF in CHP and CHN gave 0.137% at slow_hot
+(common mode 115 mV low) and 0.020% at fast (100 mV low). Not kept.
+
+36 Stiffer divider
+===================
+
+Section 34's design with the divider's units halved to 1.25 kOhm
+(120 uA instead of 60 uA at 1.8 V) brought vcmi at slow_hot within
+6 mV of its level in the burst. The first sample was 0.061% off there
+and its common mode 29 mV low, no better than the design as it stands.
+Not kept.
+
+37 First sample after a cold wake
+=================================
+
+The cells keep the hold preset of sections 11 and 23. On the rewritten
+wake bench (merged from commit 3dcb973) the design as it stands gave
+the figures below, on commit 6813eae.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First sample, release 1 and 2 (%)
+     - Common mode against the burst (mV)
+   * - slow_hot
+     - 0.070, 0.054
+     - -99, -18
+   * - fast
+     - 0.0095, 0.0091
+     - -192, -78
+
+The first release, 10 us after power-on, misses the specification's
+0.05% at slow_hot, and neither release meets the common-mode goal at
+either corner. The hold capacitors of sections 31 to 34 move vctl
+through the bias cycles, but the common mode reaches the first sample
+within a few millivolts only where vctl's balance in the open cycles is
+close to the one in hold, which was the case at fast alone. Two steps
+have not been tried. A vctl share of fewer source units, or a separate
+CMFB input pair in ota_core, would shrink the 5 pF that each refresh
+has to move, and a vcm pin on its own divider tap would keep the pin's
+charge out of vcmi. The runs of sections 30 to 37 took 12,600 s of
+ngspice time.
