@@ -589,21 +589,35 @@ the figures below, on commit 6813eae.
    * - Corner
      - First sample, release 1 and 2 (%)
      - Common mode against the burst (mV)
+   * - typical
+     - 0.0078, 0.00023
+     - -153, -47
+   * - slow
+     - 0.0028, 0.012
+     - -34, +44
    * - slow_hot
      - 0.070, 0.054
      - -99, -18
    * - fast
      - 0.0095, 0.0091
      - -192, -78
+   * - ff, 1.62 V, 85 C
+     - 0.011, 0.013
+     - -106, -63
+   * - tt, 1.62 V, 85 C
+     - 0.0064, 0.023
+     - -104, -42
 
-The first release, 10 us after power-on, misses the specification's
-0.05% at slow_hot, and neither release meets the common-mode goal at
-either corner. The hold capacitors of sections 31 to 34 move vctl
+At slow_hot both releases miss the specification's 0.05%, the first
+(10 us after power-on) by more. Typical, slow and fast meet the goal of
+0.025%, the two crossings meet 0.05%, and no release meets the
+common-mode goal at any corner. The crossing of ss with low passives
+was not run. The hold capacitors of sections 31 to 34 move vctl
 through the bias cycles, but the common mode reaches the first sample
 within a few millivolts only where vctl's balance in the open cycles is
 close to the one in hold, which was the case at fast alone. Two steps
 have not been tried. A vctl share of fewer source units, or a separate
 CMFB input pair in ota_core, would shrink the 5 pF that each refresh
 has to move, and a vcm pin on its own divider tap would keep the pin's
-charge out of vcmi. The runs of sections 30 to 37 took 12,600 s of
+charge out of vcmi. The runs of sections 30 to 37 took 14,400 s of
 ngspice time.
