@@ -168,6 +168,7 @@ make sim                                   # tt, 1.8 V, 27 C, gain 2
 make sim CORNER=ss VDD=1.62 TEMP=-20 GAIN=2
 make wake CORNER=ff TEMP=85                # power-down and wake with the sequencer
 make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schematic only
+make settle-long                           # the settle bench after 20 us of running, slow_hot
 make cffc                                  # settling with and without the kick, gains 1 to 8
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
 make crossings                             # shortest benches between the corners, outside CI
@@ -214,9 +215,13 @@ when the release just misses a p1 edge.
 
 In power-down the vcm pin stays at avdd/2 through a 6 MOhm string
 (1.5 MOhm seen from the pin), so a driving stage referenced to it keeps
-its common mode. With the largest allowed load the pin then sits within
-15 mV of avdd/2, and after release the divider takes over in the first
-bias cycle.
+its common mode. The pin is gated from the divider while byp is closed,
+so the divider takes it over only when byp opens, on the seventh p1 edge
+after the release. With the largest allowed load the string charges the
+pin with a time constant of about 30 us, so a release 10 us after the
+supply comes up finds the pin far below avdd/2. The wake bench runs that
+case, and its first sample after ready misses the settling limit at
+slow_hot (see the pending list).
 
 ## 5 Tools
 
