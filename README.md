@@ -209,9 +209,11 @@ then. Ready falls on the third p1 edge after the pins change, so up to three
 amplify phases after a change still run at the old gain with ready high.
 The first sample at the new gain is the first one after ready rises.
 Ready rises two p1 cycles after the bias hold ends, on a wake and after a
-gain change, so the common-mode feedback has removed the output common
-mode that the hold leaves. The wake takes 1.98 us from the release of pd
-when the release just misses a p1 edge.
+gain change, so the common-mode feedback has two refreshes to correct the
+output common mode that the hold preset leaves. It does not remove all of
+it: the wake and stage benches print what is left at the first sample
+(cm_shift_mv, against a sample later in the burst). The wake takes
+1.98 us from the release of pd when the release just misses a p1 edge.
 
 In power-down the vcm pin stays at avdd/2 through a 6 MOhm string
 (1.5 MOhm seen from the pin), so a driving stage referenced to it keeps
