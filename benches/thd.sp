@@ -38,7 +38,15 @@ xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0 
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-.option method=gear reltol=1e-4
+* sampling instants as time points, 80 ns into amplify
+* The marker's other corners fall on the p1 fall.
+vmark thdmark 0 pulse(0 1 1979.5n 18.3n 0.2n 0.2n 200n)
+
+* A truncation error allowance of 50 (7 by default) and a 5 ns step limit
+* halve the time steps, most of which were under 30 ps long at the clock
+* edges. Each sample moved by at most 19 uV, nearly all of it at the input
+* frequency, and THD by 0.04 dB at slow.
+.option method=gear reltol=1e-4 trtol=50
 .control
 * Record from the cycle that starts at 1.8 us, after four free cycles.
 * Its first sample is 80 ns into amplify (1.9795 us), as thd.py is told.
@@ -50,7 +58,7 @@ let last   = first + (count - 1) * period
 * Time points print with 12 digits, or close ones come out alike.
 set numdgt=12
 save v(outp) v(outn) v(xdut.tailg) v(xdut.sinkg)
-tran 1n 14600n uic
+tran 1n 14600n 0 5n uic
 let vout = v(outp) - v(outn)
 wrdata thd.txt vout
 
