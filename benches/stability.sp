@@ -118,7 +118,11 @@ xks8b ks8b   nks8 dcpath
 * The direct Newton attempt from an empty guess is skipped, since it
 * fails anyway and can drive the varactors' log(cosh) charge out of
 * range, which ngspice reports as an error.
-.option method=gear reltol=1e-4 noopiter
+*
+* The settled transient lets its truncation error reach 50 times the
+* estimate (7 by default) and its steps 5 ns, which halves its time with
+* the line levels unchanged to a tenth of a millivolt.
+.option method=gear reltol=1e-4 noopiter trtol=50
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(vctlg) v(gp) v(gn) v(tailg) v(sinkg)
@@ -163,7 +167,7 @@ while pass <= 2
   altermod lpath ind = 1n
   alter vtail dc = $&line_nl
   alter vsink dc = $&line_nl
-  tran 0.5n $&tstop
+  tran 0.5n $&tstop 0 5n
   set tran_plot = $curplot
   meas tran tr_outp  find v(outp)  at=$&tend
   meas tran tr_outn  find v(outn)  at=$&tend
