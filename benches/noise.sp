@@ -132,7 +132,11 @@ xks8b ks8b   nks8 dcpath
 * The direct Newton attempt from an empty guess is skipped, since it
 * fails anyway and can drive the varactors' log(cosh) charge out of
 * range, which ngspice reports as an error.
-.option method=gear reltol=1e-4 noopiter
+*
+* The settled transient lets its truncation error reach 50 times the
+* estimate (7 by default) and its steps 5 ns, which halves its time with
+* the line levels unchanged to a tenth of a millivolt.
+.option method=gear reltol=1e-4 noopiter trtol=50
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(tailg) v(sinkg) v(vcm) v(xdut.xbias.nl)
@@ -157,7 +161,7 @@ let line_nl = op1.v(xdut.xbias.nl)
 alter vtail dc = $&line_nl
 alter vsink dc = $&line_nl
 altermod lpath ind = 1n
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 5n
 meas tran tr_outp  find v(outp)  at=$&tend
 meas tran tr_outn  find v(outn)  at=$&tend
 meas tran tr_sump  find v(sump)  at=$&tend
