@@ -36,8 +36,10 @@ cl1 outp 0 1p
 cl2 outn 0 1p
 
 * Averages with the default reltol agree with 1e-4 to 0.01%, in two
-* thirds of the time.
-.option method=gear
+* thirds of the time. The truncation error may reach 50 times its
+* estimate (7 by default) and the steps 5 ns, to avoid ps steps at each
+* clock edge.
+.option method=gear trtol=50
 .control
 * Average over the four whole cycles from 1.2 us, two cycles after
 * the clocks start. The bench reference has its own source, so vdd
@@ -61,7 +63,7 @@ foreach level 1 2 4 8
   alter vgs0 dc = $&code0
   alter vip dc = $&half
   alter vin dc = $&minus
-  tran 1n 2200n uic
+  tran 1n 2200n 0 5n uic
   meas tran i_avg avg i(vdd) from=1400n to=2200n
   let currents[index] = -1000 * i_avg
   let index = index + 1
