@@ -29,7 +29,9 @@ xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0 
 cl1 outp 0 1p
 cl2 outn 0 1p
 
-.option method=gear reltol=1e-4
+* The truncation error may reach 50 times its estimate (7 by default),
+* to avoid ps steps at each clock edge.
+.option method=gear reltol=1e-4 trtol=50
 .control
 * ngspice saves a device vector that does not exist as zeros and says
 * nothing, so the top unit of each string is looked up first to stop
