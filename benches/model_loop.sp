@@ -127,7 +127,10 @@ xks4b ks4b   nks4 dcpath
 xks8a ks8a   nks8 dcpath
 xks8b ks8b   nks8 dcpath
 
-.option method=gear reltol=1e-4 noopiter
+* The settled transient lets its truncation error reach 50 times the
+* estimate (7 by default) and its steps 5 ns, which halves its time with
+* the line levels unchanged to a tenth of a millivolt.
+.option method=gear reltol=1e-4 noopiter trtol=50
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(gp) v(gn) v(tailg) v(sinkg)
@@ -152,7 +155,7 @@ if line_tail_c = 0
   altermod lpath ind = 1n
   alter vtail dc = $&line_nl
   alter vsink dc = $&line_nl
-  tran 1n $&tstop
+  tran 1n $&tstop 0 5n
   set tran_plot = $curplot
   meas tran tail_amp_tr avg  v(tailg) from=$&tamp1 to=$&tamp2
   meas tran sink_amp_tr avg  v(sinkg) from=$&tamp1 to=$&tamp2
