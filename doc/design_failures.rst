@@ -444,3 +444,50 @@ dependence of the OTA gain this leaves a slow differential tail, about
 of the disagreement at slow_hot. The model has no common-mode state, and
 a sink kick that balances the tail kick, so that the common mode stays
 at its reset level, has not been built.
+
+30 CI time spent at the clock edges
+====================================
+
+CI took 272 CPU-minutes (design review, finding R25), against the 170
+that it may take, and the THD record was a third of its ngspice time. A cut
+of that record to its first six samples (slow, extracted ota_core) spent
+69% of its time loading the device models and 6% solving the matrix.
+Of the 540 time steps in each clock cycle, about 360 were under 30 ps
+long, at the six clock edges, and the other 180 were held to 1 ns by the
+step limit that tran takes from its step when no limit is given.
+
+KLU could therefore save little, and its run of the cut was stopped
+unfinished. A 10 ns step limit alone saved 16% of the Newton iterations,
+but moved the samples by up to 118 uV, because the input is tracked
+through 1 kOhm in the sampling phase. A truncation error allowance of 50
+(trtol, 7 by default) with a 5 ns limit halved the time of the cut and
+moved its samples by at most 19 uV, nearly all of it at the input
+frequency. The same allowance, and the 5 ns limit where a transient only
+finds line levels, went into the THD, model loop, OTA gain, stability,
+noise, active-current and power-down benches. In the bench of the OTA
+core alone, the first steps then drove a varactor's log(cosh) charge out
+of range at fast and slow_hot, so that bench is unchanged. The figures that
+each change moved are in the table below, from runs on the loaded shared
+machine, before and after each made together (CPU times there are about
+twice those of CI and vary by a third between runs of one deck).
+
+=====================  ==========  =======================  ====================  ========
+Bench, corner          Figure      Before                   After                 CPU (s)
+=====================  ==========  =======================  ====================  ========
+thd, slow              thd_dbc     -71.529 (CI, e93e2e7)    -71.566 (472f2ff)     1003+ to 525
+thd, typical           thd_dbc     -89.05 (e93e2e7)         -89.101 (472f2ff)     1003+ to 539
+ota_dc, slow_hot       gain_db     66.6027                  66.6056 (9b3c0a7)     161 to 86
+stability, slow        pm_dm_deg   77.3866                  77.3877 (8c2fdc3)     294 to 141
+noise, slow_hot        vin_uvrms   116.170                  116.169 (6011c4f)     163 to 76
+active, typical        i_ma        0.972402                 0.972307 (ab1f833)    363 to 178
+powerdown, fast        i_ua        0.367523                 0.367177 (b241881)    333 to 231
+model, slow_hot        agree_pct   0.0152354                0.0152354 (293abb9)   546 to 261 (loops)
+=====================  ==========  =======================  ====================  ========
+
+The before runs are on commit c7a0334 unless named. The THD runs on the
+old deck were stopped by sign-off's 20 minutes after 1003 s of CPU time.
+The changed decks also ran without an error at the other corners below,
+on commit 293abb9: THD at fast (-97.54 dBc), the OTA gain bench at fast
+(69.54 dB), the stability bench at fast and slow_hot (80.83 and 81.23
+degrees), and the model loops of gains 1, 4 and 8 at typical, slow and
+fast, each deck alone.
