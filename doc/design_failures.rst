@@ -486,8 +486,11 @@ model, slow_hot        agree_pct   0.0152354                0.0152354 (293abb9) 
 
 The before runs are on commit c7a0334 unless named. The THD runs on the
 old deck were stopped by sign-off's 20 minutes after 1003 s of CPU time.
-The changed decks also ran without an error at the other corners below,
-on commit 293abb9: THD at fast (-97.54 dBc), the OTA gain bench at fast
-(69.54 dB), the stability bench at fast and slow_hot (80.83 and 81.23
-degrees), and the model loops of gains 1, 4 and 8 at typical, slow and
-fast, each deck alone.
+The changed decks also ran without an error at the other corners of
+their rows, on commit 293abb9: THD at fast and slow_hot (-97.54 and
+-92.38 dBc), the OTA gain bench at typical, slow and fast (68.45, 66.75
+and 69.54 dB), the stability bench at typical, fast and slow_hot (80.25,
+80.83 and 81.23 degrees, common mode 109.45 degrees at typical), noise
+at typical (109.59 uV), and the model loops of gains 1, 4 and 8 at
+typical, slow and fast, each deck alone. The THD mismatch samples and
+the whole model bench at those three corners were not run.
