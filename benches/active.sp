@@ -48,6 +48,7 @@ cl2 outn 0 1p
 * Vectors made in the const plot stay in reach after each tran.
 setplot const
 let currents = vector(4)
+let spans = vector(4)
 let index = 0
 save i(vdd)
 
@@ -66,6 +67,7 @@ foreach level 1 2 4 8
   tran 1n 2200n 0 5n uic
   meas tran i_avg avg i(vdd) from=1400n to=2200n
   let currents[index] = -1000 * i_avg
+  let spans[index] = time[length(time) - 1]
   let index = index + 1
 end
 
@@ -80,7 +82,9 @@ echo "i_g4_ma = $&i_g4_ma"
 echo "i_g8_ma = $&i_g8_ma"
 echo "i_ma = $&i_ma"
 
-* CPU time of the four runs
+* simulated and CPU time of the four runs, read by tools/results_table.py
+let sim_us = 1e6 * mean(spans) * length(spans)
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

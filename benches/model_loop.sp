@@ -293,6 +293,14 @@ echo "gain_p400_db = $&gain_p400_db"
 echo "gain_m400_db = $&gain_m400_db"
 echo "tail_amp_v = $&tail_amp"
 echo "sink_amp_v = $&sink_amp"
+* simulated time of the settled transient, read by tools/results_table.py
+setplot const
+if line_tail_c = 0
+  let sim_us = 1e6 * tstop
+else
+  let sim_us = 0
+end
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

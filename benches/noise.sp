@@ -272,7 +272,10 @@ echo "op_drift_mv = $&drift_mv"
 echo "line_nl_v = $&line_nl"
 echo "tail_amp_v = $&tail_amp"
 echo "sink_amp_v = $&sink_amp"
-* CPU time of this run, read by tools/results_table.py
+* simulated and CPU time of this run, read by tools/results_table.py
+setplot const
+let sim_us = 1e6 * tstop
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

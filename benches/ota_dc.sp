@@ -230,7 +230,10 @@ echo "tail_amp_v = $&tail_amp"
 echo "sink_amp_v = $&sink_amp"
 echo "kick_tail_mv = $&kick_tail_mv"
 echo "kick_sink_mv = $&kick_sink_mv"
-* CPU time of this run, read by tools/results_table.py
+* simulated and CPU time of this run, read by tools/results_table.py
+setplot const
+let sim_us = 1e6 * tstop
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

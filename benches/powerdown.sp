@@ -58,7 +58,9 @@ echo "i_keepalive_ua = $&i_keepalive_ua"
 echo "i_divider_ua = $&i_divider_ua"
 echo "i_rest_ua = $&i_rest_ua"
 
-* CPU time of this run
+* simulated and CPU time of this run, read by tools/results_table.py
+let sim_us = 1e6 * time[length(time) - 1]
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

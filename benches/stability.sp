@@ -320,7 +320,10 @@ while pass <= 2
   setplot const
   let pass = pass + 1
 end
-* CPU time of this run, read by tools/results_table.py
+* simulated and CPU time of this run, read by tools/results_table.py
+setplot const
+let sim_us = 2e6 * tstop
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end

@@ -111,7 +111,9 @@ echo "gain_at_vcm = $&gain_at_vcm"
 echo "gain_at_plus = $&gain_at_plus"
 echo "gain_at_minus = $&gain_at_minus"
 
-* CPU time of this run
+* simulated and CPU time of this run, read by tools/results_table.py
+let sim_us = 1e6 * tran1.time[length(tran1.time) - 1]
+echo "sim_us = $&sim_us"
 rusage time
 .endc
 .end
