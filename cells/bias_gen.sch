@@ -61,7 +61,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 760 -200 0 0 {name=MN2 model=nfet_01v8 W=28 L=3 
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l6 lab=nd}
 N 780 -170 780 -120 {lab=avss}
 T {MR, the NMOS reference, needs only iref, so the bias always starts
-MN1, 80 uA into the PMOS reference, so bp1 and vctl (55 pF) are within 0.4 mV when byp opens
+MN1, 80 uA into the PMOS reference, which holds bp1 and vctl (55 pF) once the boost ends
 MN2, 20 uA into the bp2 diode, which settles the cascode gates (4 pF) before ready} 240 -60 0 0 0.25 0.25 {layer=8}
 
 T {PMOS reference} 440 -640 0 0 0.4 0.4 {}
@@ -113,27 +113,66 @@ MPNC, cascode of the bn1 branch at the density
 of the PMOS cascodes} 700 10 0 0 0.25 0.25 {layer=8}
 
 T {wake boost} 1140 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 -460 0 0 {name=MPB1 model=pfet_01v8 W=200 L=1 nf=10 mult=1 body=avdd spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -460 0 0 {name=l16 lab=bp1}
-N 1180 -560 1180 -490 {lab=avdd}
-N 1180 -430 1180 -390 {lab=pb1}
-C {devices/lab_wire.sym} 1180 -410 0 0 {name=l17 lab=pb1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 -360 2 1 {name=MPBS1 model=pfet_01v8 W=20 L=0.25 nf=2 mult=1 body=avdd spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -360 0 0 {name=l18 lab=boostb}
-N 1180 -330 1180 -315 {lab=bp1}
-N 1180 -315 1180 -300 {lab=bp1}
-C {devices/lab_wire.sym} 1180 -315 0 0 {name=l19 lab=bp1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1160 -270 0 0 {name=MBS1 model=nfet_01v8 W=10 L=0.15 nf=2 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -270 0 0 {name=l20 lab=boost}
-N 1180 -240 1180 -225 {lab=nb1}
-N 1180 -225 1180 -210 {lab=nb1}
-C {devices/lab_wire.sym} 1180 -225 0 0 {name=l21 lab=nb1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1160 -180 0 0 {name=MB1 model=nfet_01v8 W=70 L=1 nf=7 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -180 0 0 {name=l22 lab=nd}
-N 1180 -150 1180 -120 {lab=avss}
-T {MPB1, boost diode at the density of the sources
-MPBS1 and MBS1, series switches of the boost
-MB1, about 150 uA slews bp1 and vctl (38 pF) in 0.3 us} 1140 -60 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -470 0 0 {name=MPB1 model=pfet_01v8 W=640 L=3 nf=32 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -470 0 0 {name=l16 lab=pbg}
+N 1180 -560 1180 -500 {lab=avdd}
+N 1180 -440 1180 -420 {lab=pb1}
+C {devices/lab_wire.sym} 1180 -430 0 0 {name=l17 lab=pb1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -390 0 0 {name=MPBS1 model=pfet_01v8 W=40 L=0.15 nf=4 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -390 0 0 {name=l140 lab=boostb}
+N 1180 -360 1180 -350 {lab=pbc}
+C {devices/lab_wire.sym} 1180 -355 0 0 {name=l141 lab=pbc}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -320 0 0 {name=MPB1C model=pfet_01v8 W=232 L=0.6 nf=16 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -320 0 0 {name=l18 lab=bp2}
+N 1180 -290 1180 -265 {lab=bp1}
+C {devices/lab_wire.sym} 1180 -280 0 0 {name=l19 lab=bp1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 -235 0 0 {name=MBS1 model=nfet_01v8 W=4 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -235 0 0 {name=l20 lab=boost}
+N 1180 -205 1180 -200 {lab=nb1}
+N 1180 -200 1180 -195 {lab=nb1}
+C {devices/lab_wire.sym} 1180 -200 0 0 {name=l21 lab=nb1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 -165 0 0 {name=MB1 model=nfet_01v8 W=224 L=3 nf=16 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -165 0 0 {name=l22 lab=nbg}
+N 1180 -135 1180 -120 {lab=avss}
+T {MPB1 and MPB1C, two copies of the bp1 diode and its cascode,
+so the boost holds bp1 at its final level and triples its gm
+MB1, two copies of MN1, 160 uA slews bp1 and vctl (55 pF)
+MPBS1, above the cascode, so no drain on bp1 swings when it opens
+MPBS1 and MBS1 open together on the sharp edges of boostb and boost} 1140 -60 0 0 0.25 0.25 {layer=8}
+
+C {devices/lab_pin.sym} 3060 -560 0 0 {name=l128 lab=nd}
+N 3060 -560 3060 -550 {lab=nd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -520 2 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 3060 -490 3060 -480 {lab=en}
+C {devices/lab_pin.sym} 3060 -480 0 0 {name=l129 lab=en}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 -330 0 0 {name=MBG model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -330 0 0 {name=l130 lab=boost}
+N 1280 -380 1280 -360 {lab=nd}
+C {devices/lab_pin.sym} 1280 -380 0 0 {name=l131 lab=nd}
+N 1280 -300 1280 -250 {lab=nbg}
+C {devices/lab_wire.sym} 1280 -275 0 0 {name=l132 lab=nbg}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 -220 0 0 {name=MBZ model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -220 0 0 {name=l133 lab=boostb}
+N 1280 -190 1280 -120 {lab=avss}
+T {CK, 1 pF from en lifts nd by about 0.5 V, so the
+mirrors start before iref alone could charge them
+MBG and MBZ take the gate of MB1 off nd when the
+boost ends, so nd keeps its charge
+MPG and MPU do the same for MPB1 on bp1, and
+no boost drain swings when the boost ends} 3020 -420 0 0 0.25 0.25 {layer=8}
+T {wake boost, nd lift and gate pull-up} 3020 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 -460 0 0 {name=MPG model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -460 0 0 {name=l134 lab=boost}
+N 1280 -490 1280 -500 {lab=bp1}
+C {devices/lab_pin.sym} 1280 -500 0 1 {name=l135 lab=bp1}
+N 1280 -430 1280 -420 {lab=pbg}
+C {devices/lab_pin.sym} 1280 -420 0 1 {name=l136 lab=pbg}
+C {sky130_fd_pr/pfet3_01v8.sym} 3240 -520 0 0 {name=MPU model=pfet_01v8 W=4 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -520 0 0 {name=l137 lab=boost}
+N 3260 -550 3260 -560 {lab=avdd}
+C {devices/lab_pin.sym} 3260 -560 0 1 {name=l138 lab=avdd}
+N 3260 -490 3260 -480 {lab=pbg}
+C {devices/lab_pin.sym} 3260 -480 0 1 {name=l139 lab=pbg}
 
 T {line source, eight units} 1340 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1380 -460 0 0 {name=MPL model=pfet_01v8 W=320 L=3 nf=8 mult=1 body=avdd spiceprefix=X}
@@ -273,9 +312,9 @@ N 580 390 580 410 {lab=avss}
 C {devices/lab_pin.sym} 580 410 0 0 {name=l52 lab=avss}
 T {logic inverters} 40 460 0 0 0.25 0.25 {layer=8}
 
-T {wake one-shot, about 0.3 us after en rises} 900 160 0 0 0.4 0.4 {}
+T {wake one-shot, about 0.5 us after en rises} 900 160 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l53 lab=en}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 300 2 0 {name=RDLY model=res_high_po_0p35 L=450 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 300 2 0 {name=RDLY model=res_high_po_0p35 L=900 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l54 lab=avss}
 N 1000 330 1000 360 {lab=dly}
 N 1000 360 1100 360 {lab=dly}
@@ -288,7 +327,8 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1300 390 0 0 {name=MDR model=nfet_01v8 W=1 L=0.1
 C {devices/lab_pin.sym} 1280 390 0 0 {name=l57 lab=enb}
 N 1320 420 1320 440 {lab=avss}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l58 lab=avss}
-T {RDLY, 450 kOhm with 1 pF, the boost runs until bp1 is near its level
+T {RDLY, 0.85 MOhm with 1 pF, the boost runs until bp1, bn1 and nl have settled,
+and ends about 0.28 us (typical) and 0.18 us (slow) before byp opens
 CDLY, 1 pF, the inverter trips at 0.7 RC
 MDR empties the delay in power-down} 900 480 0 0 0.25 0.25 {layer=8}
 
@@ -308,12 +348,12 @@ C {devices/lab_pin.sym} 1600 360 0 1 {name=l60 lab=dlyb}
 N 1500 440 1500 460 {lab=avss}
 C {devices/lab_pin.sym} 1500 460 0 0 {name=l61 lab=avss}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 1780 300 0 0 {name=MDN3 model=pfet_01v8 W=1 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 300 0 0 {name=MDN3 model=pfet_01v8 W=4 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
 C {devices/lab_pin.sym} 1760 300 0 0 {name=l62 lab=en}
 N 1800 270 1800 250 {lab=avdd}
 C {devices/lab_pin.sym} 1800 250 0 0 {name=l63 lab=avdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 2020 300 0 0 {name=MDN4 model=pfet_01v8 W=1 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
-C {devices/lab_pin.sym} 2000 300 0 0 {name=l64 lab=dlyb}
+C {sky130_fd_pr/pfet3_01v8.sym} 2020 300 0 0 {name=MDN4 model=pfet_01v8 W=4 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 2000 300 0 0 {name=l64 lab=dlys}
 N 2040 270 2040 250 {lab=avdd}
 C {devices/lab_pin.sym} 2040 250 0 0 {name=l65 lab=avdd}
 N 1800 330 1800 350 {lab=boostb}
@@ -322,13 +362,13 @@ N 2040 330 2040 350 {lab=boostb}
 N 2040 350 2240 350 {lab=boostb}
 N 1800 350 1800 370 {lab=boostb}
 C {devices/lab_wire.sym} 2160 350 0 0 {name=l66 lab=boostb}
-C {sky130_fd_pr/nfet3_01v8.sym} 1780 400 0 0 {name=MDN1 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 400 0 0 {name=MDN1 model=nfet_01v8 W=4 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
 C {devices/lab_pin.sym} 1760 400 0 0 {name=l67 lab=en}
 N 1800 430 1800 445 {lab=bs1}
 N 1800 445 1800 460 {lab=bs1}
 C {devices/lab_wire.sym} 1800 445 0 0 {name=l68 lab=bs1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1780 490 0 0 {name=MDN2 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
-C {devices/lab_pin.sym} 1760 490 0 0 {name=l69 lab=dlyb}
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 490 0 0 {name=MDN2 model=nfet_01v8 W=4 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {devices/lab_pin.sym} 1760 490 0 0 {name=l69 lab=dlys}
 N 1800 520 1800 540 {lab=avss}
 C {devices/lab_pin.sym} 1800 540 0 0 {name=l70 lab=avss}
 T {boost while en is high and
@@ -339,8 +379,8 @@ N 2280 350 2280 300 {lab=boostb}
 N 2280 300 2320 300 {lab=boostb}
 N 2280 350 2280 400 {lab=boostb}
 N 2280 400 2320 400 {lab=boostb}
-C {sky130_fd_pr/pfet3_01v8.sym} 2340 300 0 0 {name=MDI4 model=pfet_01v8 W=2 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2340 400 0 0 {name=MDI3 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2340 300 0 0 {name=MDI4 model=pfet_01v8 W=4 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2340 400 0 0 {name=MDI3 model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
 N 2360 270 2360 250 {lab=avdd}
 C {devices/lab_pin.sym} 2360 250 0 0 {name=l71 lab=avdd}
 N 2360 330 2360 350 {lab=boost}
@@ -349,6 +389,41 @@ N 2360 350 2460 350 {lab=boost}
 C {devices/lab_pin.sym} 2460 350 0 1 {name=l72 lab=boost}
 N 2360 430 2360 450 {lab=avss}
 C {devices/lab_pin.sym} 2360 450 0 0 {name=l73 lab=avss}
+
+C {devices/lab_pin.sym} 1700 650 0 0 {name=l142 lab=dlyb}
+N 1700 650 1740 650 {lab=dlyb}
+N 1740 650 1740 600 {lab=dlyb}
+N 1740 600 1780 600 {lab=dlyb}
+N 1740 650 1740 700 {lab=dlyb}
+N 1740 700 1780 700 {lab=dlyb}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 600 0 0 {name=MDI6 model=pfet_01v8 W=2 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 700 0 0 {name=MDI5 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+N 1820 570 1820 550 {lab=avdd}
+C {devices/lab_pin.sym} 1820 550 0 0 {name=l143 lab=avdd}
+N 1820 630 1820 650 {lab=dlyc}
+N 1820 650 1820 670 {lab=dlyc}
+N 1820 650 1920 650 {lab=dlyc}
+C {devices/lab_pin.sym} 1920 650 0 1 {name=l144 lab=dlyc}
+N 1820 730 1820 750 {lab=avss}
+C {devices/lab_pin.sym} 1820 750 0 0 {name=l145 lab=avss}
+C {devices/lab_pin.sym} 2000 650 0 0 {name=l146 lab=dlyc}
+N 2000 650 2040 650 {lab=dlyc}
+N 2040 650 2040 600 {lab=dlyc}
+N 2040 600 2080 600 {lab=dlyc}
+N 2040 650 2040 700 {lab=dlyc}
+N 2040 700 2080 700 {lab=dlyc}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 600 0 0 {name=MDI8 model=pfet_01v8 W=2 L=0.25 nf=1 mult=1 body=avdd spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 700 0 0 {name=MDI7 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
+N 2120 570 2120 550 {lab=avdd}
+C {devices/lab_pin.sym} 2120 550 0 0 {name=l147 lab=avdd}
+N 2120 630 2120 650 {lab=dlys}
+N 2120 650 2120 670 {lab=dlys}
+N 2120 650 2220 650 {lab=dlys}
+C {devices/lab_pin.sym} 2220 650 0 1 {name=l148 lab=dlys}
+N 2120 730 2120 750 {lab=avss}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=l149 lab=avss}
+T {two inverters square the slow edge of dlyb, so boostb
+and boost switch within a fraction of a nanosecond} 1700 790 0 0 0.25 0.25 {layer=8}
 
 T {power-down pulls} 40 560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 680 0 0 {name=MP1 model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 body=avss spiceprefix=X}
