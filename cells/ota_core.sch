@@ -161,47 +161,14 @@ T {CC, 1.5 pF at every gain, sets the gain-1 crossover
 CX, 2 pF more at gains 1 and 2, narrows the noise bandwidth
 MCX grounds CX at gains 1 and 2, 0.1 ns with it} 1240 -65 0 0 0.25 0.25 {layer=8}
 
-T {tail kick, two halves per gain} 100 -20 0 0 0.4 0.4 {}
+T {tail kick, two halves per gain, each drawn as two units in the order a b b a} 100 -20 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 100 60 0 1 {name=port11 lab=tailg}
-N 100 60 220 60 {lab=tailg}
-N 220 60 400 60 {lab=tailg}
-N 400 60 620 60 {lab=tailg}
-N 620 60 800 60 {lab=tailg}
-N 800 60 920 60 {lab=tailg}
-N 920 60 1020 60 {lab=tailg}
-N 1020 60 1200 60 {lab=tailg}
-N 1200 60 1420 60 {lab=tailg}
-N 1420 60 1600 60 {lab=tailg}
 T {gain 1, plates on ks1a and ks1b, the drivers
 that rise in amplify, so the tail rises as well} 200 10 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 90 0 0 {name=KT1A model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 90 0 0 {name=KT1B model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
 T {gain 2, raises the tail to 262 uA at fast,
 the 310 uA sources are 1.18 times that} 600 10 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 620 90 0 0 {name=KT2A model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 800 90 0 0 {name=KT2B model=cap_var_lvt W=24 L=1 VM=1 spiceprefix=X}
 T {gain 4} 1000 30 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1020 90 0 0 {name=KT4A model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1200 90 0 0 {name=KT4B model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
 T {gain 8} 1400 30 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 90 0 0 {name=KT8A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1600 90 0 0 {name=KT8B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {devices/lab_pin.sym} 180 110 0 0 {name=l19 lab=avss}
-C {devices/lab_pin.sym} 360 110 0 0 {name=l20 lab=avss}
-C {devices/lab_pin.sym} 580 110 0 0 {name=l21 lab=avss}
-C {devices/lab_pin.sym} 760 110 0 0 {name=l22 lab=avss}
-C {devices/lab_pin.sym} 980 110 0 0 {name=l23 lab=avss}
-C {devices/lab_pin.sym} 1160 110 0 0 {name=l24 lab=avss}
-C {devices/lab_pin.sym} 1380 110 0 0 {name=l25 lab=avss}
-C {devices/lab_pin.sym} 1560 110 0 0 {name=l26 lab=avss}
-N 220 120 220 160 {lab=ks1a}
-N 400 120 400 160 {lab=ks1b}
-N 620 120 620 160 {lab=kt2a}
-N 800 120 800 160 {lab=kt2b}
-N 1020 120 1020 160 {lab=kt4a}
-N 1200 120 1200 160 {lab=kt4b}
-N 1420 120 1420 160 {lab=kt8a}
-N 1600 120 1600 160 {lab=kt8b}
 C {devices/iopin.sym} 220 160 0 1 {name=port21 lab=ks1a}
 C {devices/iopin.sym} 400 160 0 1 {name=port22 lab=ks1b}
 C {devices/iopin.sym} 620 160 0 1 {name=port15 lab=kt2a}
@@ -210,46 +177,86 @@ C {devices/iopin.sym} 1020 160 0 1 {name=port17 lab=kt4a}
 C {devices/iopin.sym} 1200 160 0 1 {name=port18 lab=kt4b}
 C {devices/iopin.sym} 1420 160 0 1 {name=port19 lab=kt8a}
 C {devices/iopin.sym} 1600 160 0 1 {name=port20 lab=kt8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 220 90 0 0 {name=KT1A1 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 110 0 0 {name=l35 lab=avss}
+N 220 120 220 160 {lab=ks1a}
+C {sky130_fd_pr/cap_var_lvt.sym} 310 90 0 0 {name=KT1B1 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 270 110 0 0 {name=l36 lab=avss}
+N 310 120 310 140 {lab=ks1b}
+C {devices/lab_pin.sym} 310 140 0 1 {name=l37 lab=ks1b}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 90 0 0 {name=KT1B2 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 110 0 0 {name=l38 lab=avss}
+N 400 120 400 160 {lab=ks1b}
+C {sky130_fd_pr/cap_var_lvt.sym} 490 90 0 0 {name=KT1A2 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 110 0 0 {name=l39 lab=avss}
+N 490 120 490 140 {lab=ks1a}
+C {devices/lab_pin.sym} 490 140 0 1 {name=l40 lab=ks1a}
+C {sky130_fd_pr/cap_var_lvt.sym} 620 90 0 0 {name=KT2A1 model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 110 0 0 {name=l41 lab=avss}
+N 620 120 620 160 {lab=kt2a}
+C {sky130_fd_pr/cap_var_lvt.sym} 710 90 0 0 {name=KT2B1 model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 670 110 0 0 {name=l42 lab=avss}
+N 710 120 710 140 {lab=kt2b}
+C {devices/lab_pin.sym} 710 140 0 1 {name=l43 lab=kt2b}
+C {sky130_fd_pr/cap_var_lvt.sym} 800 90 0 0 {name=KT2B2 model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 110 0 0 {name=l44 lab=avss}
+N 800 120 800 160 {lab=kt2b}
+C {sky130_fd_pr/cap_var_lvt.sym} 890 90 0 0 {name=KT2A2 model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 110 0 0 {name=l45 lab=avss}
+N 890 120 890 140 {lab=kt2a}
+C {devices/lab_pin.sym} 890 140 0 1 {name=l46 lab=kt2a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1020 90 0 0 {name=KT4A1 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 110 0 0 {name=l47 lab=avss}
+N 1020 120 1020 160 {lab=kt4a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1110 90 0 0 {name=KT4B1 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 110 0 0 {name=l48 lab=avss}
+N 1110 120 1110 140 {lab=kt4b}
+C {devices/lab_pin.sym} 1110 140 0 1 {name=l49 lab=kt4b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1200 90 0 0 {name=KT4B2 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 110 0 0 {name=l50 lab=avss}
+N 1200 120 1200 160 {lab=kt4b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1290 90 0 0 {name=KT4A2 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 110 0 0 {name=l51 lab=avss}
+N 1290 120 1290 140 {lab=kt4a}
+C {devices/lab_pin.sym} 1290 140 0 1 {name=l52 lab=kt4a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 90 0 0 {name=KT8A1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 110 0 0 {name=l53 lab=avss}
+N 1420 120 1420 160 {lab=kt8a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1510 90 0 0 {name=KT8B1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 110 0 0 {name=l54 lab=avss}
+N 1510 120 1510 140 {lab=kt8b}
+C {devices/lab_pin.sym} 1510 140 0 1 {name=l55 lab=kt8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1600 90 0 0 {name=KT8B2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 110 0 0 {name=l56 lab=avss}
+N 1600 120 1600 160 {lab=kt8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1690 90 0 0 {name=KT8A2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1650 110 0 0 {name=l57 lab=avss}
+N 1690 120 1690 140 {lab=kt8a}
+C {devices/lab_pin.sym} 1690 140 0 1 {name=l58 lab=kt8a}
+N 100 60 220 60 {lab=tailg}
+N 220 60 310 60 {lab=tailg}
+N 310 60 400 60 {lab=tailg}
+N 400 60 490 60 {lab=tailg}
+N 490 60 620 60 {lab=tailg}
+N 620 60 710 60 {lab=tailg}
+N 710 60 800 60 {lab=tailg}
+N 800 60 890 60 {lab=tailg}
+N 890 60 1020 60 {lab=tailg}
+N 1020 60 1110 60 {lab=tailg}
+N 1110 60 1200 60 {lab=tailg}
+N 1200 60 1290 60 {lab=tailg}
+N 1290 60 1420 60 {lab=tailg}
+N 1420 60 1510 60 {lab=tailg}
+N 1510 60 1600 60 {lab=tailg}
+N 1600 60 1690 60 {lab=tailg}
 
 T {sink kick, opposite sense} 100 240 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 100 320 0 1 {name=port12 lab=sinkg}
-N 100 320 220 320 {lab=sinkg}
-N 220 320 400 320 {lab=sinkg}
-N 400 320 620 320 {lab=sinkg}
-N 620 320 800 320 {lab=sinkg}
-N 800 320 1020 320 {lab=sinkg}
-N 1020 320 1200 320 {lab=sinkg}
-N 1200 320 1420 320 {lab=sinkg}
-N 1420 320 1600 320 {lab=sinkg}
 T {gain 1, plates on kt1a and kt1b, the drivers
 that fall in amplify, so the sinks are lowered} 200 270 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 220 350 0 0 {name=KS1A model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 350 0 0 {name=KS1B model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
 T {gain 2} 600 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 620 350 0 0 {name=KS2A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 800 350 0 0 {name=KS2B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
 T {gain 4} 1000 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1020 350 0 0 {name=KS4A model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1200 350 0 0 {name=KS4B model=cap_var_lvt W=12 L=1 VM=1 spiceprefix=X}
 T {gain 8} 1400 290 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 350 0 0 {name=KS8A model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 1600 350 0 0 {name=KS8B model=cap_var_lvt W=18 L=1 VM=1 spiceprefix=X}
-C {devices/lab_pin.sym} 180 370 0 0 {name=l27 lab=avss}
-C {devices/lab_pin.sym} 360 370 0 0 {name=l28 lab=avss}
-C {devices/lab_pin.sym} 580 370 0 0 {name=l29 lab=avss}
-C {devices/lab_pin.sym} 760 370 0 0 {name=l30 lab=avss}
-C {devices/lab_pin.sym} 980 370 0 0 {name=l31 lab=avss}
-C {devices/lab_pin.sym} 1160 370 0 0 {name=l32 lab=avss}
-C {devices/lab_pin.sym} 1380 370 0 0 {name=l33 lab=avss}
-C {devices/lab_pin.sym} 1560 370 0 0 {name=l34 lab=avss}
-N 220 380 220 420 {lab=kt1a}
-N 400 380 400 420 {lab=kt1b}
-N 620 380 620 420 {lab=ks2a}
-N 800 380 800 420 {lab=ks2b}
-N 1020 380 1020 420 {lab=ks4a}
-N 1200 380 1200 420 {lab=ks4b}
-N 1420 380 1420 420 {lab=ks8a}
-N 1600 380 1600 420 {lab=ks8b}
 C {devices/iopin.sym} 220 420 0 1 {name=port13 lab=kt1a}
 C {devices/iopin.sym} 400 420 0 1 {name=port14 lab=kt1b}
 C {devices/iopin.sym} 620 420 0 1 {name=port23 lab=ks2a}
@@ -258,3 +265,75 @@ C {devices/iopin.sym} 1020 420 0 1 {name=port25 lab=ks4a}
 C {devices/iopin.sym} 1200 420 0 1 {name=port26 lab=ks4b}
 C {devices/iopin.sym} 1420 420 0 1 {name=port27 lab=ks8a}
 C {devices/iopin.sym} 1600 420 0 1 {name=port28 lab=ks8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 220 350 0 0 {name=KS1A1 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 370 0 0 {name=l59 lab=avss}
+N 220 380 220 420 {lab=kt1a}
+C {sky130_fd_pr/cap_var_lvt.sym} 310 350 0 0 {name=KS1B1 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 270 370 0 0 {name=l60 lab=avss}
+N 310 380 310 400 {lab=kt1b}
+C {devices/lab_pin.sym} 310 400 0 1 {name=l61 lab=kt1b}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 350 0 0 {name=KS1B2 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 370 0 0 {name=l62 lab=avss}
+N 400 380 400 420 {lab=kt1b}
+C {sky130_fd_pr/cap_var_lvt.sym} 490 350 0 0 {name=KS1A2 model=cap_var_lvt W=3 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 370 0 0 {name=l63 lab=avss}
+N 490 380 490 400 {lab=kt1a}
+C {devices/lab_pin.sym} 490 400 0 1 {name=l64 lab=kt1a}
+C {sky130_fd_pr/cap_var_lvt.sym} 620 350 0 0 {name=KS2A1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 370 0 0 {name=l65 lab=avss}
+N 620 380 620 420 {lab=ks2a}
+C {sky130_fd_pr/cap_var_lvt.sym} 710 350 0 0 {name=KS2B1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 670 370 0 0 {name=l66 lab=avss}
+N 710 380 710 400 {lab=ks2b}
+C {devices/lab_pin.sym} 710 400 0 1 {name=l67 lab=ks2b}
+C {sky130_fd_pr/cap_var_lvt.sym} 800 350 0 0 {name=KS2B2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 370 0 0 {name=l68 lab=avss}
+N 800 380 800 420 {lab=ks2b}
+C {sky130_fd_pr/cap_var_lvt.sym} 890 350 0 0 {name=KS2A2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 370 0 0 {name=l69 lab=avss}
+N 890 380 890 400 {lab=ks2a}
+C {devices/lab_pin.sym} 890 400 0 1 {name=l70 lab=ks2a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1020 350 0 0 {name=KS4A1 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 370 0 0 {name=l71 lab=avss}
+N 1020 380 1020 420 {lab=ks4a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1110 350 0 0 {name=KS4B1 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 370 0 0 {name=l72 lab=avss}
+N 1110 380 1110 400 {lab=ks4b}
+C {devices/lab_pin.sym} 1110 400 0 1 {name=l73 lab=ks4b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1200 350 0 0 {name=KS4B2 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 370 0 0 {name=l74 lab=avss}
+N 1200 380 1200 420 {lab=ks4b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1290 350 0 0 {name=KS4A2 model=cap_var_lvt W=6 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 370 0 0 {name=l75 lab=avss}
+N 1290 380 1290 400 {lab=ks4a}
+C {devices/lab_pin.sym} 1290 400 0 1 {name=l76 lab=ks4a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 350 0 0 {name=KS8A1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 370 0 0 {name=l77 lab=avss}
+N 1420 380 1420 420 {lab=ks8a}
+C {sky130_fd_pr/cap_var_lvt.sym} 1510 350 0 0 {name=KS8B1 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 370 0 0 {name=l78 lab=avss}
+N 1510 380 1510 400 {lab=ks8b}
+C {devices/lab_pin.sym} 1510 400 0 1 {name=l79 lab=ks8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1600 350 0 0 {name=KS8B2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 370 0 0 {name=l80 lab=avss}
+N 1600 380 1600 420 {lab=ks8b}
+C {sky130_fd_pr/cap_var_lvt.sym} 1690 350 0 0 {name=KS8A2 model=cap_var_lvt W=9 L=1 VM=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1650 370 0 0 {name=l81 lab=avss}
+N 1690 380 1690 400 {lab=ks8a}
+C {devices/lab_pin.sym} 1690 400 0 1 {name=l82 lab=ks8a}
+N 100 320 220 320 {lab=sinkg}
+N 220 320 310 320 {lab=sinkg}
+N 310 320 400 320 {lab=sinkg}
+N 400 320 490 320 {lab=sinkg}
+N 490 320 620 320 {lab=sinkg}
+N 620 320 710 320 {lab=sinkg}
+N 710 320 800 320 {lab=sinkg}
+N 800 320 890 320 {lab=sinkg}
+N 890 320 1020 320 {lab=sinkg}
+N 1020 320 1110 320 {lab=sinkg}
+N 1110 320 1200 320 {lab=sinkg}
+N 1200 320 1290 320 {lab=sinkg}
+N 1290 320 1420 320 {lab=sinkg}
+N 1420 320 1510 320 {lab=sinkg}
+N 1510 320 1600 320 {lab=sinkg}
+N 1600 320 1690 320 {lab=sinkg}

@@ -17,24 +17,18 @@ set groups {
     switch     {nfet_01v8   2   5.0  0.15  1  1}
 }
 
-# Kick varactors: line, plate, W and L in um
+# Kick varactors. Each half is drawn as two units in the order a b b a,
+# so both halves of a gain share one centre: line, plates of halves a
+# and b, W and L of one unit in um.
 set kicks {
-    XKT1A  {tailg  ks1a   6  1}
-    XKT1B  {tailg  ks1b   6  1}
-    XKT2A  {tailg  kt2a  24  1}
-    XKT2B  {tailg  kt2b  24  1}
-    XKT4A  {tailg  kt4a  12  1}
-    XKT4B  {tailg  kt4b  12  1}
-    XKT8A  {tailg  kt8a  18  1}
-    XKT8B  {tailg  kt8b  18  1}
-    XKS1A  {sinkg  kt1a   6  1}
-    XKS1B  {sinkg  kt1b   6  1}
-    XKS2A  {sinkg  ks2a  18  1}
-    XKS2B  {sinkg  ks2b  18  1}
-    XKS4A  {sinkg  ks4a  12  1}
-    XKS4B  {sinkg  ks4b  12  1}
-    XKS8A  {sinkg  ks8a  18  1}
-    XKS8B  {sinkg  ks8b  18  1}
+    XKT1  {tailg  ks1a  ks1b   3  1}
+    XKT2  {tailg  kt2a  kt2b  12  1}
+    XKT4  {tailg  kt4a  kt4b   6  1}
+    XKT8  {tailg  kt8a  kt8b   9  1}
+    XKS1  {sinkg  kt1a  kt1b   3  1}
+    XKS2  {sinkg  ks2a  ks2b   9  1}
+    XKS4  {sinkg  ks4a  ks4b   6  1}
+    XKS8  {sinkg  ks8a  ks8b   9  1}
 }
 
 # MIMs: W and L in um
@@ -405,8 +399,10 @@ set spacing 600
 
 set kick_members {}
 dict for {name kick} $kicks {
-    lassign $kick line plate w l
-    lappend kick_members [list kick cap_var_lvt $w $l 1 $line $plate]
+    lassign $kick line plate_a plate_b w l
+    foreach plate [list $plate_a $plate_b $plate_b $plate_a] {
+        lappend kick_members [list kick cap_var_lvt $w $l 1 $line $plate]
+    }
 }
 set y [expr {[row 0 avss $kick_members] + $spacing}]
 
@@ -527,10 +523,25 @@ dict for {x extent} $span {
 }
 
 # ---------------------------------------------------------------- labels
-set block_bottom -1400
+# The two units of a kick half meet on a metal3 track below the row,
+# and the first unit's strap carries the pin.
+set strap_x {}
 foreach {net x y} [concat {*}$straps] {
-    rect m2 [expr {$x - 40}] $block_bottom [expr {$x + 40}] $y
-    pin $net m2 $x [expr {$block_bottom + 40}] 1
+    dict lappend strap_x $net $x
+}
+set join_y -300
+set block_bottom [expr {$join_y - 150 * [dict size $strap_x] - 100}]
+foreach {net x y} [concat {*}$straps] {
+    set track [expr {$join_y - 150 * [lsearch [dict keys $strap_x] $net]}]
+    set xs [dict get $strap_x $net]
+    if {$x == [lindex $xs 0]} {
+        rect m2 [expr {$x - 40}] $block_bottom [expr {$x + 40}] $y
+        pin $net m2 $x [expr {$block_bottom + 40}] 1
+        rect m3 [expr {$x - 40}] [expr {$track - 35}] [expr {[lindex $xs end] + 40}] [expr {$track + 35}]
+    } else {
+        rect m2 [expr {$x - 40}] [expr {$track - 40}] [expr {$x + 40}] $y
+    }
+    via2 $x $track
 }
 
 dict for {x extent} $span {
