@@ -312,10 +312,10 @@ N 580 390 580 410 {lab=avss}
 C {devices/lab_pin.sym} 580 410 0 0 {name=l52 lab=avss}
 T {logic inverters} 40 460 0 0 0.25 0.25 {layer=8}
 
-T {wake one-shot, about 0.5 us after en rises} 900 160 0 0 0.4 0.4 {}
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l53 lab=en}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 300 2 0 {name=RDLY model=res_high_po_0p35 L=900 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l54 lab=avss}
+T {wake one-shot, ends about 0.13 us after bp1 has arrived} 900 160 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l53 lab=avdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MPD model=pfet_01v8 W=14 L=3 nf=1 mult=1 body=avdd spiceprefix=X}
+C {devices/lab_pin.sym} 960 300 0 0 {name=l54 lab=bp1}
 N 1000 330 1000 360 {lab=dly}
 N 1000 360 1100 360 {lab=dly}
 N 1100 360 1320 360 {lab=dly}
@@ -327,9 +327,10 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1300 390 0 0 {name=MDR model=nfet_01v8 W=1 L=0.1
 C {devices/lab_pin.sym} 1280 390 0 0 {name=l57 lab=enb}
 N 1320 420 1320 440 {lab=avss}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l58 lab=avss}
-T {RDLY, 0.85 MOhm with 1 pF, the boost runs until bp1, bn1 and nl have settled,
-and ends about 0.28 us (typical) and 0.18 us (slow) before byp opens
-CDLY, 1 pF, the inverter trips at 0.7 RC
+T {MPD, a copy of the sources at 14/3 um, charges CDLY once bp1 is near its
+level, so the boost ends a set time after bp1 arrives at every corner and
+the bias has about 0.25 us to recover before byp opens
+CDLY, 1 pF, the first inverter trips near half the supply
 MDR empties the delay in power-down} 900 480 0 0 0.25 0.25 {layer=8}
 
 N 1380 360 1420 360 {lab=dly}
