@@ -444,3 +444,219 @@ dependence of the OTA gain this leaves a slow differential tail, about
 of the disagreement at slow_hot. The model has no common-mode state, and
 a sink kick that balances the tail kick, so that the common mode stays
 at its reset level, has not been built.
+
+30 Wake bias still settling when byp opens (attempts 1 to 3)
+=============================================================
+
+A scratch deck with the THD bench's stimulus, cut to 6 us and printing
+the cycle average of each line against the line reference nl, was run
+on the extracted core at commit c7a0334 (typical and slow, gain 2). When
+byp opened at 1 us, nl was 1.82 mV (typical) and 2.65 mV (slow) above
+the level that it holds in the running stage, and it reached that level
+about 0.8 us later. The lines, which open on nl, then sat 1.7 mV
+(typical) above it at the start of the THD record, 2.6% of the 65 mV
+tail kick and 6.3% of the 19.7 mV sink kick. This was most of the drift
+at typical and at slow.
+
+Node prints every 50 ns showed the order of events. nd is charged by
+iref alone and reached its level about 0.15 us after en. The one-shot
+ended the boost 0.28 us after en, while bp1 was still 0.17 V high, and
+bp1 then slewed on the 80 uA of MN1. When nl and bn1 came up, the sinks
+pulled the folding nodes down, and the gate-drain capacitance of the
+sources and cascodes took bp1 8 mV and bp2 45 mV below their levels at
+0.8 us. bp1 recovered with a time constant of about 150 ns. A run with
+the one-shot stretched to about 0.5 us showed the other fault of the
+old boost: its L = 1 um diode held bp1 40 to 57 mV above the level of
+the L = 3 um reference diode.
+
+The boost was rebuilt so that it holds bp1 at its own level and can run
+until the bias has settled. The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Boost diode
+     - MPB1, 200/1 um, no cascode
+     - MPB1 and MPB1C, two copies of MPR and MPRC (640/3 and 232/0.6 um)
+   * - Boost sink
+     - MB1, 70/1 um, about 150 uA
+     - MB1, two copies of MN1 (224/3 um), 160 uA
+   * - Boost switches
+     - both on bp1, PMOS driven by boostb and NMOS by boost
+     - PMOS MPBS1 (40/0.15 um) between MPB1 and its cascode, NMOS MBS1
+       at bp1, and the gates of both copies taken off nd and bp1 (MBG,
+       MBZ, MPG, MPU)
+   * - nd at wake
+     - iref alone
+     - CK, 1 pF from en, lifts nd by about 0.5 V
+   * - One-shot
+     - 450 um of res_high_po, about 0.28 us
+     - 900 um, about 0.5 us, two more inverters on the delay output and
+       a stronger NAND and inverter, so boostb and boost switch together
+
+Each step was run with the scratch deck to 1.5 us at typical and slow.
+The first three rows ran on the drawn core of c7a0334 and the rest on
+the core of section 31. The next table gives nl at 1 us, when byp
+opens, against the level that it settles to in hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - nl at byp, typical (mV)
+     - nl at byp, slow (mV)
+     - Result
+   * - Commit c7a0334
+     - +1.82
+     - +2.65
+     -
+   * - Attempt 1: old boost, one-shot about 0.5 us
+     - +1.38
+     - +2.04
+     - not kept
+   * - Attempt 2: matched copies with drain switches only
+     - +0.62
+     - -1.30
+     - not kept, nd rose 0.1 us later under the L = 3 um sink, and the
+       sink's drain swing pulled nd 30 to 37 mV down when the boost ended
+   * - Attempt 2 with CK and the gate switch of MB1
+     - +0.78
+     - +1.38
+     - not kept, bp1 moved 2 to 5 mV at the end of the boost
+   * - Attempt 2 with the PMOS copy cut at its gate only
+     - -0.92
+     - -5.72
+     - not kept, the copy kept sourcing until its gate had risen, and
+       bp1 rose 19 mV (typical)
+   * - Attempt 3: PMOS copy switched above its cascode by boostb
+     - +0.02
+     - +1.57
+     - not kept, at slow the PMOS switch opened first on the slow
+       boostb edge, and its drop left the copy near triode
+   * - Attempt 3 with an NMOS switch below the cascode
+     - +0.94
+     - +2.18
+     - not kept, the cascode's drain swing took bp2 up 80 mV
+   * - Attempt 3 with the PMOS switch one inverter after boost
+     - +0.16
+     - +0.07
+     - not kept, the PMOS copy outlasted the sink and bp1 rose 6.9 mV
+       (typical)
+   * - Attempt 3 with the squared one-shot edge
+     - +0.19
+     - +0.26
+     - run in the THD bench, section 33
+
+Under the kept boost bp1 is within 0.7 mV of its level from 0.7 us at
+slow. At typical the boost ends at about 0.72 us with bp1 still 2.4 mV
+low, and the end of the boost moves bp1 by about 6 mV (typical) and
+1.3 mV (slow) for 0.1 us. nl is within 0.3 mV of its level when byp
+opens, but at slow it is still moving by about 0.3 mV in 25 ns. The boost draws no current once it has ended, and
+CK takes a 1 pF load onto en.
+
+31 Kick halves drawn as a common centroid
+==========================================
+
+The extraction of c7a0334 already matched the two halves of each kick:
+the coupling from each plate to its line differed by less than 0.1%
+between a and b. The halves sat side by side (a b), so a gradient
+across the kick row still reached them as an offset of the opening
+level. Each half is now two units of half the width in the order a b b
+a, in the schematic and in the layout, and the two units of a half meet
+on a metal3 track below the row. ``make layout`` gives SIGNOFF OPEN with
+only the licon.16 tool row (32 markers, one a varactor), LVS passes and
+the planted drain swap of the input pair is caught. The core is 5 um
+shorter (168.44 x 262.45 um). Two units add one more edge term of the
+varactor model each, which makes each kick about 0.6% larger.
+
+32 Tail kick growing after hold
+================================
+
+With the bias settled before byp opened (the scratch deck with byp and
+hold released at 3 us, commit c7a0334), the sink line opened within
+0.05 mV of its periodic level at typical and slow, while the tail line
+rose to 1.18 mV (typical) and 0.71 mV (slow) above nl within 0.6 us and
+then decayed with its own time constant. That is 1.8% and 1.4% of the
+tail kick, and it adds to the drift of the THD record. In the same run
+the tail kick grew from 63.6 to 65.3 mV (typical) and from 49.7 to
+51.2 mV (slow) over the first four cycles after hold, while the output
+common mode settled under the CMFB. In the first amplify phase the tail
+node sat at 0.378 V and the output common mode 0.772 V (typical,
+attempt 2 above), so the tail device starts near the edge of saturation
+and its gate takes more of the kick. Because the line's average must
+return to nl, a kick that grows after opening leaves the line high by
+half the growth.
+
+The cause is the common-mode preset of hold, which the kick drivers and
+the bias cannot correct. A hold that leaves the output common mode at
+its running level (design review, finding R23) removes it. Unequal kick
+halves could offset it at one corner, but the growth depends on the
+corner and on the hold preset, so none were tried.
+
+33 Boost ending after its time at slow_hot (attempt 4)
+=======================================================
+
+The THD bench on commit a152805 (boost of section 30, kick row of
+section 31, extracted core) gave the drifts below. At slow_hot the
+resistor and the MIM of the one-shot are both high, the boost ran about
+0.69 us and ended 0.11 us before byp opened, and the end of the boost
+left nl 3.8 mV low when byp opened (scratch deck, slow_hot).
+
+CDLY is now charged by MPD, a 14/3 um copy of the sources on bp1, in
+place of the resistor from en. The boost then ends about 0.15 us after
+bp1 has arrived, at 0.72 us (typical) and 0.74 us (slow_hot), and the
+scratch deck gives nl within 0.1 mV of its level when byp opens at both.
+The THD bench was run on commit 956e731 at typical, slow_hot and fast.
+The slow corner was not run. The table gives each line's drift over the
+64-cycle record in percent of its kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Tail drift (mV of mV)
+     - Tail (%)
+     - Sink drift (mV of mV)
+     - Sink (%)
+     - THD (dBc)
+   * - typical
+     - a152805
+     - -0.745 of 66.50
+     - 1.12
+     - -0.030 of 20.22
+     - 0.15
+     - -89.22
+   * - slow_hot
+     - a152805
+     - +3.056 of 50.27
+     - 6.08
+     - +2.445 of 15.25
+     - 16.0
+     - -91.64
+   * - typical
+     - 956e731
+     - -0.569 of 66.50
+     - 0.86
+     - +0.116 of 20.21
+     - 0.57
+     - -89.26
+   * - slow_hot
+     - 956e731
+     - +0.598 of 50.04
+     - 1.20
+     - +0.256 of 15.30
+     - 1.67
+     - -95.65
+
+Against the CI run of 7093139 (tail 2.4% and 1.4%, sink 5.9% and 11% at
+typical and slow_hot) both lines drift less, and typical meets the
+review's 1%. slow_hot does not. Its tail line carries the growth of
+section 32, and its sink line opens 0.26 mV off, which at a 15 mV kick
+is 1.7%. The THD figures were run through a configuration that includes
+the stage's own and triples the time-outs, because on the shared machine
+each THD run took 21 to 23 CPU-minutes against the bench's 20-minute
+limit.
