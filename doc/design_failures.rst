@@ -660,3 +660,31 @@ is 1.7%. The THD figures were run through a configuration that includes
 the stage's own and triples the time-outs, because on the shared machine
 each THD run took 21 to 23 CPU-minutes against the bench's 20-minute
 limit.
+
+The other figures that the boost could move were run on commit 956e731
+with the same configuration, and none got worse. They are listed below
+against the CI run of e93e2e7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - e93e2e7
+     - 956e731
+   * - settle, slow_hot, gain 2
+     - error 80 ns into amplify (%)
+     - 0.0491
+     - 0.0451
+   * - ota_dc, slow_hot
+     - OTA gain (dB)
+     - 66.60
+     - 66.62
+   * - active, typical
+     - supply current, worst gain (mA)
+     - 0.972
+     - 0.963
+
+The wake bench was not run. The wake time is set by the sequencer's
+cycle count, which this change does not touch, and the first-sample
+error after wake was not measured.
