@@ -651,12 +651,21 @@ The slow corner was not run. The table gives each line's drift over the
      - +0.256 of 15.30
      - 1.67
      - -95.65
+   * - fast
+     - 956e731
+     - -1.165 of 81.48
+     - 1.43
+     - +0.189 of 25.50
+     - 0.74
+     - -99.52
 
 Against the CI run of 7093139 (tail 2.4% and 1.4%, sink 5.9% and 11% at
 typical and slow_hot) both lines drift less, and typical meets the
-review's 1%. slow_hot does not. Its tail line carries the growth of
-section 32, and its sink line opens 0.26 mV off, which at a 15 mV kick
-is 1.7%. The THD figures were run through a configuration that includes
+review's 1% on both lines, and fast on the sink line (tail 2.9% and sink
+4.5% at fast in that CI run). The tail line misses at fast (1.43%) and
+slow_hot (1.20%), where it carries the growth of section 32, and the
+sink line misses at slow_hot, where it opens 0.26 mV off, 1.7% of its
+15 mV kick. The THD figures were run through a configuration that includes
 the stage's own and triples the time-outs, because on the shared machine
 each THD run took 21 to 23 CPU-minutes against the bench's 20-minute
 limit.
