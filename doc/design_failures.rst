@@ -924,3 +924,23 @@ against the CI run of e93e2e7.
 The wake bench was not run. The wake time is set by the sequencer's
 cycle count, which this change does not touch, and the first-sample
 error after wake was not measured.
+
+43 Settling judged on both signs
+================================
+
+The settle bench now runs a positive step after negative samples and
+then a negative step, each judged 80 ns into its own 500 ns amplify
+phase against the end of that phase. On the stage as landed (commit
+b99d055, extracted core, gain 2) it read 0.0511% for the positive step
+and 0.0521% for the negative one at slow_hot, against 0.049% for the
+positive step after positive samples of the earlier bench. At typical
+the two steps read 0.0052% and 0.0007%. The wake bench judges the first
+sample after each ready the same way. Its release 10 us after power-on,
+with the vcm pin uncharged under its largest load, read 0.070% at
+slow_hot with the output common mode 99 mV below a sample later in the
+burst, and the second release 0.054% (commit 6813eae, section 37). The
+stage bench read 0.022% for the first sample after the change to gain 2
+at slow_hot, and 0.19% and 3.6% after the changes to gains 4 and 8,
+where settling is not bound (commit b99d055). These rows stay on the
+pending list with their figures; settling margin at slow_hot is the
+next piece of work.
