@@ -196,8 +196,8 @@ it. Status is taken from the runs named in section 2.
      - serious
      - The clocks stretch the first amplify phase after each ready to
        500 ns, and benches/judge.py holds its 80 ns sample against the
-       end of that phase. The common mode is regulated through hold
-       (R23).
+       end of that phase. The row misses at slow_hot on this bench and is
+       on the pending list (R23).
      - wake bench (wake_error) at every corner, and its crossings.
    * - R20
      - Only a positive step after a positive sample was judged. A
@@ -213,9 +213,13 @@ it. Status is taken from the runs named in section 2.
        sink line's time constant is 6 to 18 us, so a sample deep in a
        burst saw other line levels.
      - moderate
-     - The line reference and bp1 settle before byp opens and the kick
-       halves are matched; ``make settle-long`` runs the settle bench
-       after 20 us of running at slow_hot.
+     - The wake boost is matched to the bp1 diode and ends on bp1 before
+       byp opens, and each kick half is drawn as two units, a b b a
+       (design failures, sections 39 to 42). The drift is within 1% of
+       the kick at typical, and 1.2 to 1.7% is left at slow_hot and on the
+       tail line at fast, where the tail kick grows while the CMFB corrects
+       the hold preset (open, on the pending list). ``make settle-long``
+       runs the settle bench after 20 us of running at slow_hot.
      - the line drift of the THD bench (check_line_drift) and
        ``make settle-long``.
    * - R22
@@ -230,24 +234,34 @@ it. Status is taken from the runs named in section 2.
        ready and after a gain change started from a preset set by three
        mirror ratios.
      - serious
-     - Hold shorts the outputs to each other only, the CMFB clocks run
-       whenever en is high, and the first sample after each gain change
-       is judged like the wake sample (own row gain_change).
+     - Open. Seven attempts at a CMFB clocked through hold, with and
+       without hold capacitors, were not kept (design failures, sections
+       30 to 37): vctl carries about 5 pF of source gates against 0.37 pF
+       of sensing and refresh capacitance. The first sample after each
+       gain change is now judged like the wake sample (own row
+       gain_change, at the change to gain 2), and both benches print the
+       output common mode of that sample against a later one.
      - wake bench (err_pct, cm_shift_mv) and stage bench
        (gain_change_err_pct) at every corner.
    * - R24
      - The vcm pin reached the divider only when byp opened, so a release
        10 us after power-on left it near 0.25 V under the largest load.
      - moderate
-     - The vcm pin sits on vcmi from the first bias cycle. The wake bench
-       releases pd 10 us after the supply ramp with the pin uncharged and
-       loaded by 20 pF and 10 nA.
+     - Open: the pin still reaches the divider when byp opens, and the
+       pin table says so. The wake bench releases pd 10 us after the
+       supply ramp with the pin uncharged and loaded by 20 pF and 10 nA,
+       and that first sample misses at slow_hot (pending list). A pin on
+       its own divider tap, driven from the first bias cycle, is not
+       built.
      - wake bench, first release.
    * - R25
      - .ci/run took 272 CPU-minutes, well over two hours on two cores.
      - serious
-     - Shorter runs and fewer wasted time steps, never fewer rows,
-       corners, samples or record cycles.
+     - A truncation allowance of 50, a 5 to 10 ns step limit outside the
+       judged windows with 0.5 ns steps inside them, and reltol 1e-3 in
+       the settle, wake and stage benches; each change shows the figures
+       it moved (design failures, section 38, and the commits named
+       there). No row, corner, sample or record cycle was dropped.
      - the CPU time of .ci/run in the README, with each bench's
        simulated and CPU time.
    * - C1
