@@ -138,8 +138,9 @@ by 9% at gain 1 and by 17 to 33% at gains 2 to 8.
 The OTA core is drawn by one Magic script, layout/ota_core.tcl, from the
 kit's device generators: the input pair as an ABBA common centroid with
 dummies, the tail, sources, sinks and cascodes as interleaved arrays each
-in its own tap ring, the sixteen kick varactors in one row by line, and
-the four output MIMs over the source rows. The block is 168 x 267 um.
+in its own tap ring, the kick varactors in one row by line with each
+half drawn as two units in the order a b b a, and the four output MIMs
+over the source rows. The block is 168 x 262 um.
 Sign-off simulates its capacitance extraction in every bench of the
 stage, with the other cells as schematics. The picture below is made by
 `make layout-png`.
@@ -149,7 +150,7 @@ stage, with the other cells as schematics. The picture below is made by
 `make layout` runs `signoff run signoff/ota_core.toml` on it: KLayout DRC
 is clean, LVS matches, and the core alone has 68.5 to 71.6 dB of DC gain
 over the four corners (the CI run named above). Magic's full rules flag
-the gate of each of the sixteen cap_var_lvt varactors under licon.16
+the gate of each of the 32 cap_var_lvt varactor units under licon.16
 ("all taps must be contacted"). A lone varactor drawn by the kit's own
 generator gave the same marker in a run made while the core was drawn,
 so that item stays open on the pending list as a tool row.
