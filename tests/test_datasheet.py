@@ -256,13 +256,6 @@ def test_thd_record_of_the_configuration():
 
 # ---------------------------------------------------------------- waveforms
 
-def write_wave(path, times, *vectors):
-    lines = []
-    for index, time in enumerate(times):
-        lines.append(" ".join(f"{time:.12e} {vector[index]:.12e}" for vector in vectors))
-    path.write_text("\n".join(lines) + "\n")
-
-
 def test_settle_error_of_an_exponential(tmp_path):
     times = np.linspace(0, 1000e-9, 20001)
     tau = 10e-9
@@ -277,25 +270,6 @@ def test_settle_error_of_an_exponential(tmp_path):
     path.write_text("time vout vocm p2\n0 0 0.9 0\n1e-9 0 0.9 0\n")
     with pytest.raises(datasheet.DatasheetError, match="0 judged amplify phases"):
         datasheet_plots.judged_phase(str(path))
-
-
-def test_wave_with_wrong_columns_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    write_wave(path, [0.0, 1e-9], [0.0, 1.0], [0.0, 1.0])
-    with pytest.raises(datasheet.DatasheetError, match="columns"):
-        datasheet_plots.read_wave(str(path), 1)
-    path.write_text("0.0 0.0\n1e-9 nan\n")
-    with pytest.raises(datasheet.DatasheetError, match="finite"):
-        datasheet_plots.read_wave(str(path), 1)
-    with pytest.raises(datasheet.DatasheetError, match="no waveform file"):
-        datasheet_plots.read_wave(str(tmp_path / "none.txt"), 1)
-
-
-def test_crossing_instants_and_edges():
-    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    values = np.array([1.8, 1.8, 0.0, 0.0, 1.8])
-    assert datasheet_plots.crossings(times, values, 0.9, rising=False) == [pytest.approx(1.5)]
-    assert datasheet_plots.crossings(times, values, 0.9, rising=True) == [pytest.approx(3.5)]
 
 
 def test_spectrum_levels():

@@ -205,6 +205,13 @@ def test_gain_count_mismatch_fails(tmp_path):
         figures(tmp_path, gain_record(), "--ready", "--pd", "--gains", "1,2,4", "--vin", "0.1,-0.1,0.1")
 
 
+def test_crossing_instants_and_edges():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([1.8, 1.8, 0.0, 0.0, 1.8])
+    assert judge.crossings(times, values, rising=False) == [pytest.approx(1.5)]
+    assert judge.crossings(times, values, rising=True) == [pytest.approx(3.5)]
+
+
 # ---------------------------------------------------------------- bad input
 
 def test_missing_file_fails(tmp_path):
@@ -225,19 +232,15 @@ def test_missing_ready_column_fails(tmp_path):
         judge.main([write(tmp_path / "record.txt", columns), "--ready"])
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("line, message", [
+    ("1.0e-6 0.8 nan-ish 1.8\n", "cannot read"),
+    ("1.1e-6 0.8\n", "expected 4 columns"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
     path = write(tmp_path / "record.txt", record([(499.5, 500, 0.8, 0.03, 0.9)], 1020))
     with open(path, "a") as handle:
-        handle.write("1.0e-6 0.8 nan-ish 1.8\n")
-    with pytest.raises(MeasureError, match="cannot read"):
-        judge.main([path])
-
-
-def test_short_line_fails(tmp_path):
-    path = write(tmp_path / "record.txt", record([(499.5, 500, 0.8, 0.03, 0.9)], 1020))
-    with open(path, "a") as handle:
-        handle.write("1.1e-6 0.8\n")
-    with pytest.raises(MeasureError, match="expected 4 columns"):
+        handle.write(line)
+    with pytest.raises(MeasureError, match=message):
         judge.main([path])
 
 

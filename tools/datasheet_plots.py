@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # datasheet_plots.py  waveforms, spectrum and plots of the datasheet
 # ------------------------------------------------------------------
-import math
 import os
 import re
 import sys
@@ -96,36 +95,6 @@ def need(figures, names, path):
 
 # ---------------------------------------------------------------- waveforms
 
-def read_wave(path, vectors):
-    """Time and each vector from a wrdata file of that many vectors."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no waveform file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * vectors:
-                raise DatasheetError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: {line.strip()!r} is not numbers")
-            if not all(math.isfinite(value) for value in values):
-                raise DatasheetError(f"{path}:{number}: a value is not finite")
-            if any(values[2 * column] != values[0] for column in range(vectors)):
-                raise DatasheetError(f"{path}:{number}: the time columns differ")
-            rows.append(values)
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: no waveform")
-    data = np.array(rows)
-    times = data[:, 0]
-    if np.any(np.diff(times) <= 0):
-        raise DatasheetError(f"{path}: time does not increase")
-    return times, [data[:, 2 * column + 1] for column in range(vectors)]
-
-
 def judged_phase(path):
     """The settle wave's one judged amplify phase, as benches/judge.py reads it."""
     try:
@@ -137,19 +106,6 @@ def judged_phase(path):
     except MeasureError as error:
         raise DatasheetError(str(error))
     return columns, result
-
-
-def crossings(times, values, level, rising):
-    """Instants where values cross level, linearly interpolated."""
-    above = values > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for index in edges:
-        if above[index + 1] != rising:
-            continue
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        found.append(times[index] + fraction * (times[index + 1] - times[index]))
-    return found
 
 
 def spectrum(record, cycles):
@@ -329,10 +285,13 @@ def collect(folder, record, library):
     data.update(noise_shares=shares, noise_vin=vin, noise_ktc=ktc, noise_ota=ota)
 
     path = single_run(os.path.join(folder, "wake"), "plot_wake", POINT)
-    times, (pd, ready, vout) = read_wave(os.path.join(path, "wake_wave.txt"), 3)
-    level = max(pd) / 2
-    releases = crossings(times, pd, level, rising=False)
-    rises = crossings(times, ready, level, rising=True)
+    try:
+        columns = judge.read_columns(os.path.join(path, "wake_wave.txt"), ("pd", "ready", "vout"))
+    except MeasureError as error:
+        raise DatasheetError(str(error))
+    times, pd, ready, vout = (columns[name] for name in ("time", "pd", "ready", "vout"))
+    releases = judge.crossings(times, pd, rising=False)
+    rises = judge.crossings(times, ready, rising=True)
     if len(releases) != 2 or len(rises) != 2:
         raise DatasheetError(f"{path}: {len(releases)} releases of pd and {len(rises)} rises of ready, "
                              "expected 2 each")
