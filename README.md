@@ -112,7 +112,12 @@ on the pending list: the first sample after wake at 1.62 V and 85 C
 (0.117% at ff, 0.066% at tt, 0.052% at ss with low passives), the noise
 at tt, 1.62 V, 85 C (121.8 uV) and at ss, 1.62 V, 85 C with low passives
 (131.0 uV), and settling at slow_hot with the input common mode 0.1 V
-above vcm (0.056%). doc/crossings.rst has every figure.
+above vcm (0.056%). doc/crossings.rst has every figure. `make crossings`
+was not rerun on the benches that now judge both signs and each sample's
+own phase. The wake bench alone ran at two of the points on commit
+6813eae: at ff and at tt, 1.62 V, 85 C, the first samples after ready
+were 0.011% and 0.013%, and 0.0064% and 0.023% (design failures,
+section 37).
 
 ### Effect of the clock-feedthrough compensation
 
