@@ -31,73 +31,85 @@ transistor-level xschem cell, and the analog top `pga` only wires them.
 
 <!-- results: typed out by tools/results_table.py, do not edit -->
 
-The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit e93e2e7 (2026-12-26), signoff run signoff/noasettle.toml`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
+The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 13f094f (2026-12-26), signoff run signoff/noasettle.toml, which ended SIGNOFF FAIL on the model bench's time-out and the gain_change row, both dealt with after it`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.049071 | % | slow_hot gain=2 | 0.0018402 | 0.049071 | met on the schematic |
-| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.0085435 | % | typical gain=2 sample 8 | 0.00017529 | 0.0085435 | met on the schematic |
-| OTA open-loop DC gain | at least 66 | 66.603 | dB | slow_hot | 66.603 | 69.525 | met on the schematic |
-| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.529 | dBc | slow gain=2 | -98.112 | -71.529 | met on the schematic |
-| THD at gain 2 over mismatch samples | at most -66 | -88.415 | dBc | typical gain=2 sample 3 | -89.418 | -88.415 | met on the schematic |
-| Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.59 | uV | typical gain=2 | 109.59 | 109.59 | met on the schematic |
-| Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.17 | uV | slow_hot gain=2 | 116.17 | 116.17 | met on the schematic |
+| Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.053103 | % | slow_hot gain=2 | 0.0072062 | 0.053103 | missed on the schematic |
+| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.060318 | % | slow_hot gain=2 sample 5 | 0.047872 | 0.060318 | missed on the schematic |
+| OTA open-loop DC gain | at least 66 | 66.616 | dB | slow_hot | 66.616 | 69.564 | met on the schematic |
+| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.629 | dBc | slow gain=2 | -98.849 | -71.629 | met on the schematic |
+| THD at gain 2 over mismatch samples | at most -66 | -88.816 | dBc | typical gain=2 sample 3 | -89.132 | -88.816 | met on the schematic |
+| Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.56 | uV | typical gain=2 | 109.56 | 109.56 | met on the schematic |
+| Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.15 | uV | slow_hot gain=2 | 116.15 | 116.15 | met on the schematic |
 | From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | 1.9774 | 1.9774 | met on the schematic |
-| Error of that first sample against the settled output, held input | at most 0.05 | 0.040872 | % | fast gain=2 | 0.024659 | 0.040872 | met on the schematic |
-| Average supply current while amplifying, worst gain | at most 1.2 | 0.9724 | mA | typical | 0.9724 | 0.9724 | met on the schematic |
-| Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36752 | uA | fast | 0.36752 | 0.36752 | met on the schematic |
-| Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.6916 | % | typical | 1.6916 | 1.6916 | met on the schematic |
-| The same function check at every corner | at most 5 | 4.3438 | % | slow_hot | 1.6916 | 4.3438 | met on the schematic |
-| Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.387 | deg | slow gain=1 | 77.387 | 81.233 | met on the schematic |
-| Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.45 | deg | typical gain=1 | 109.45 | 112.55 | met on the schematic |
-| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 | 0.015235 | % of step | slow_hot | 8.701e-05 | 0.015235 | met on the schematic |
+| Error of that first sample against the settled output, held input | at most 0.05 | 0.059506 | % | slow_hot gain=2 | 0.0048559 | 0.059506 | missed on the schematic |
+| Average supply current while amplifying, worst gain | at most 1.2 | 0.96304 | mA | typical | 0.96304 | 0.96304 | met on the schematic |
+| Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36766 | uA | fast | 0.36766 | 0.36766 | met on the schematic |
+| Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.5655 | % | typical | 1.5655 | 1.5655 | met on the schematic |
+| The same function check at every corner | at most 5 | 4.2276 | % | slow_hot | 1.5655 | 4.2276 | met on the schematic |
+| Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.368 | deg | slow gain=1 | 77.368 | 81.222 | met on the schematic |
+| Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.42 | deg | typical gain=1 | 109.42 | 112.51 | met on the schematic |
+| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 |  | % of step |  |  |  | not measured |
 | Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 19.179 | ns | typical | 19.179 | 19.179 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.218 | ns | typical | 0.218 | 0.218 | met |
-| Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.5125 | % | slow_hot gain=8 | 1.0921 | 3.5125 | missed on the schematic (stretch) |
-| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 | 67.586 | dB | fast | 67.586 | 70.244 | met on the schematic (stretch) |
+| Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.7724 | % | slow_hot gain=8 | 1.2037 | 3.7724 | missed on the schematic (stretch) |
+| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 |  | dB |  |  |  | not measured (stretch) |
+| First sample after the change to gain 2, against the end of its own amplify phase | at most 0.05 | 0.070551 | % | slow | 0.0037194 | 0.070551 | missed on the schematic |
 
-The CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run, ngspice time only; the model bench's Icarus runs and the logic and flow benches are not counted).
+The simulated and CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run, ngspice time only; the model bench's Icarus runs and the logic and flow benches are not counted, and a command bench's simulated time is the sum over its ngspice runs).
 
-| Bench | Runs | Longest run (s) | All runs (s) |
-|---|---|---|---|
-| active | 1 | 128 | 128 |
-| model | 4 | 645 | 2393 |
-| noise | 2 | 70 | 124 |
-| ota_dc | 4 | 84 | 267 |
-| powerdown | 1 | 124 | 124 |
-| settle | 16 | 156 | 1657 |
-| stability | 4 | 189 | 655 |
-| stage | 4 | 535 | 1966 |
-| thd | 8 | 637 | 4342 |
-| wake | 4 | 294 | 1105 |
+| Bench | Runs | Simulated a run (us) | Longest run (s) | All runs (s) |
+|---|---|---|---|---|
+| active | 1 | 8.8 | 202 | 202 |
+| model | 4 | 7.3 | 1555 | 5848 |
+| noise | 2 | 1.3 | 155 | 293 |
+| ota_dc | 4 | 1.3 | 260 | 818 |
+| powerdown | 1 | 20 | 288 | 288 |
+| settle | 16 | 3.4 | 174 | 1743 |
+| stability | 4 | 2.6 | 582 | 1988 |
+| stage | 4 | 9.21 | 856 | 2819 |
+| thd | 8 | 14.6 | 788 | 6029 |
+| wake | 4 | 17.2 | 668 | 2540 |
 
 <!-- results end -->
 
-That whole `.ci/run` took 36 min 22 s on 8 cores, and the one before it,
-on commit b7ff3a7, 31 min 25 s. Both are over the 30 minutes that CI aims
-at. The sign-off runs fill all eight cores, so the time follows the total
-CPU time (12,800 s of ngspice in the later run), of which the THD record
-takes a third and the model bench a fifth. The item stays on the pending
-list.
+The benches judge each sample against the end of its own amplify phase,
+which the clocks stretch to 500 ns, and the settle bench judges a
+positive step after negative samples and a negative step after it
+(benches/judge.py). On these benches settling at gain 2 misses at
+slow_hot (0.053% for the negative step), the mismatch samples there
+give 0.048 to 0.060%, the first sample after a wake misses at slow_hot
+(0.060%), and the first sample after the change to gain 2 misses at slow
+(0.071%). Those rows are on the pending list with their runs.
+
+`.ci/run` is over the 170 CPU-minutes that it may take. The ngspice runs
+of the stage's sign-off alone took 22,800 s of CPU time in the run on a
+fresh clone of commit 13f094f, although each deck's steps were cut (a
+truncation allowance of 50, a loose step limit outside the judged
+windows, design failures, section 38). The item stays on the pending
+list with its figures.
 
 ### Model, logic and flow
 
 The model bench fits the real-number model to the transistors at each
 corner (loop gain, transconductance, slew current and gain against swing
-at the kicked bias of each gain) and runs the settle bench's step on
-both. In the CI run named above the two errors 80 ns into amplify agreed
-within 0.0152% of the step at slow_hot and within 0.006% at the other
-corners, against the specification's 0.02%, and the model's SNDR at
-gain 2 with 1.0 Vpp and kT/C was 67.6 dB at worst. The model has no
-output common-mode state, which is most of the disagreement at slow_hot
-(doc/model.rst). The sequencer's testbench around the model (Verilator)
-and the reset test (Icarus) found no failure and no unknown output, and
-the sequencer went through the stock OpenROAD flow on sky130hd with no
-violation, 19.2 ns of setup slack and 0.22 ns of hold slack at the
-slow and fast corners with a 5% derate.
+at the kicked bias of each gain) and runs the settle bench's positive
+step on both. In the CI run named above it ran out of its 15 minutes of
+wall time at every corner, on a full machine, so model_agreement was not
+measured there; its limit is now 45 minutes. A `signoff sim` of the
+model bench at slow_hot on commit b99d055 gave an agreement of 0.0169%
+of the step against the specification's 0.02%, and an SNDR of 68.7 dB.
+The model has no output common-mode state, which is most of the
+disagreement at slow_hot (doc/model.rst). In the CI run named above the
+sequencer's testbench around the model (Verilator) and the reset test
+(Icarus) found no failure and no unknown output, and the sequencer went
+through the stock OpenROAD flow on sky130hd with no violation, 19.2 ns
+of setup slack and 0.22 ns of hold slack at the slow and fast corners
+with a 5% derate.
 
 ### Crossings
 
