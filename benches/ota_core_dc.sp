@@ -83,7 +83,13 @@ xsink sinkg  nsink dcpath
 * The direct Newton attempt is skipped and the lines are held, since
 * free lines let the first steps drive the varactors' log(cosh) charge
 * out of range, which ngspice reports as an error.
-.option method=gear reltol=1e-4 noopiter
+*
+* The transient lets its truncation error reach 50 times the estimate
+* (7 by default) and its steps 5 ns, as the stage's OTA gain bench does.
+* With the default the extracted core with a b b a kick halves stalled
+* at the byp edge at the fast corner: a Newton guess drove the charge of
+* a sinkg varactor out of range (the CI run of d7983f5).
+.option method=gear reltol=1e-4 noopiter trtol=50
 .control
 set num_threads=1
 save v(outp) v(outn) v(tailg) v(sinkg) v(inp) v(inn) v(vcm) v(xbias.nl)
@@ -95,7 +101,7 @@ let line_nl = v(xbias.nl)
 alter vtail dc = $&line_nl
 alter vsink dc = $&line_nl
 altermod lpath ind = 100n
-tran 0.5n 1298n
+tran 0.5n 1298n 0 5n
 meas tran tail_amp avg v(tailg) from=1200n to=1297n
 meas tran tail_smp avg v(tailg) from=1100n to=1198n
 meas tran sink_amp avg v(sinkg) from=1200n to=1297n
