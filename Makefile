@@ -20,7 +20,7 @@ include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: all sim wake probes settle-long cffc crossings test pytest signoff clean layout layout-gds layout-png
+.PHONY: all sim wake probes settle-long cffc crossings test pytest signoff clean layout layout-gds layout-folded layout-png
 
 all: netlist cosim
 
@@ -44,31 +44,31 @@ define sim_bench
 	done
 endef
 
-sim: netlist
+sim: netlist layout-folded
 	$(call sim_bench,settle,$(SIM_AT))
 
-wake: netlist cosim
+wake: netlist cosim layout-folded
 	$(call sim_bench,wake,$(SIM_AT) --at dvdd=$(VDD))
 
 # device probes of the output stack, on the schematic only
-probes: netlist cosim
+probes: netlist cosim layout-folded
 	$(call sim_bench,settle_probes,$(SIM_AT) --schematic)
 	$(call sim_bench,wake_probes,$(SIM_AT) --at dvdd=$(VDD) --schematic)
 
 # the settle bench after 20 us of running, at slow_hot; reported
-settle-long: netlist
+settle-long: netlist layout-folded
 	signoff sim $(SIGNOFF_CONFIG) settle_long --corner slow_hot --at gain=2 --samples 0 --out $(BUILD)/settle_long
 	@grep -E '^[a-z_0-9]+ = ' $(BUILD)/settle_long/spec/settle_long/*/run.log
 
 # the kick against static kick plates, at every gain; reported
-cffc: netlist
+cffc: netlist layout-folded
 	$(call sim_bench,cffc,--at vdd=$(VDD) --at temp=$(TEMP) --at gain=1$(comma)2$(comma)4$(comma)8)
 
 # Each block's shortest bench at the points between the locked corners,
 # outside CI; the row verdicts land in build/crossings/summary.txt.
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := tt_1v62_85,ss_1v62_27,ss_1v62_85_low,ff_1v62_85,ff_1v62_m20,ff_1v98_m20
-crossings: netlist cosim
+crossings: netlist cosim layout-folded
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
 	signoff sim $(CROSSINGS) settle ota_dc stability wake line_tau --corner $(CROSSING_CORNERS) \

@@ -39,7 +39,7 @@ datasheet-runs:
 
 # ---------------------------------------------------------------- datasheet
 
-datasheet: netlist cosim layout-gds
+datasheet: netlist cosim layout-gds layout-folded
 	$(MAKE) --no-print-directory datasheet-runs
 	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUNS)/noasettle $(SIGNOFF_RUNS)/ota_core \
 	  --plots $(DATASHEET_DIR) --out doc/datasheet.md --figures doc/datasheet

@@ -23,6 +23,23 @@ layout-gds:
 	@test -s $(LAYOUT_GDS) || { tail -n 20 $(LAYOUT_DIR)/magic.log; echo "layout: no $(LAYOUT_GDS)" >&2; exit 1; }
 	@grep -h "^ota_core:" $(LAYOUT_DIR)/magic.log
 
+# ---------------------------------------------------------------- folded
+
+# The stage's benches simulate the core from Magic's extraction (signoff
+# extract, capacitance only) with its identical parallel fingers folded
+# into one instance each, which simulates exactly as the fingers do in
+# half the time of the stage benches. signoff checks the folded netlist
+# against the schematic and Magic's capacitance (extracted in
+# signoff/noasettle.toml).
+LAYOUT_EXTRACTED := $(BUILD)/extracted/ota_core.spice
+LAYOUT_FOLDED    := $(BUILD)/extracted/ota_core.folded.spice
+
+layout-folded: layout-gds netlist
+	@rm -f $(LAYOUT_EXTRACTED) $(LAYOUT_FOLDED)
+	@signoff extract signoff/ota_core.toml ota_core
+	@test -s $(LAYOUT_EXTRACTED) || { echo "layout: signoff extract wrote no $(LAYOUT_EXTRACTED)" >&2; exit 1; }
+	@$(PYTHON) $(ROOT)/tools/fold_parallel.py $(LAYOUT_EXTRACTED) $(LAYOUT_FOLDED)
+
 # ---------------------------------------------------------------- checks
 
 layout: layout-gds netlist
@@ -35,5 +52,5 @@ layout-png: layout-gds
 
 # ---------------------------------------------------------------- sign-off
 
-# Both configurations read the drawn core.
-signoff: layout-gds
+# Both configurations read the drawn core, the stage's folded.
+signoff: layout-gds layout-folded

@@ -8,9 +8,8 @@ MODEL_TABLE  = $(MODEL_DIR)/spec/model/$(SIM_CORNER)/model.tbl
 .PHONY: model-check model-table
 
 # CORNER, VDD and TEMP pick the corner as for make sim; the run uses the
-# drawn ota_core, so its GDS must be current (make layout-gds).
-model-check: netlist
-	@test -f $(LAYOUT_GDS) || { echo "model-check: no $(LAYOUT_GDS), run make layout-gds" >&2; exit 1; }
+# drawn ota_core, folded as in the sign-off.
+model-check: netlist layout-folded
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(SIM_CORNER) --samples 0 --out $(MODEL_DIR)
 	@grep -E '^[a-z_0-9]+ = ' $(MODEL_DIR)/spec/model/$(SIM_CORNER)/command.log
 
