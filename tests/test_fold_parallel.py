@@ -37,6 +37,8 @@ def test_swapped_finger_folds_with_its_areas():
         f"X1 b g a vss {NFET} ad=2 pd=6 as=1 ps=4 w=1 l=0.5"))
     (dev,) = devices(text)
     assert params(dev)["m"] == "2"
+    # the kit scales the mismatch sigma by 1/sqrt(mult)
+    assert params(dev)["mult"] == "2"
     got = params(dev)
     # the kept orientation is a as drain: ad=1 at a
     assert dev[1:5] == ["a", "g", "b", "vss"]
@@ -72,7 +74,7 @@ def test_other_lines_copied_in_place():
             "Cw0 a vss 1.5e-15")
     text = fold(netlist(*body))
     assert text[1:] == ["* cell, extracted by Magic", ".subckt cell a b g vss vdd",
-                        f"X0 a g b vss {NFET} l=0.5 w=1 m=2",
+                        f"X0 a g b vss {NFET} l=0.5 w=1 mult=2 m=2",
                         body[1], body[3], body[4], ".ends cell"]
 
 

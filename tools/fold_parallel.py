@@ -5,7 +5,11 @@ Magic extracts every finger of a drawn transistor as its own device. Two
 fingers with the same model, width, length, gate and bulk nets, the same
 pair of source and drain nets, and the same drain and source areas and
 perimeters (taken in the same orientation) are the same device twice, so
-one instance with m=2 simulates exactly as they do. Fingers that differ
+one instance with m=2 simulates exactly as they do. The instance also
+gets mult=2, which the kit's transistor models read only to scale the
+sigma of their mismatch draw by 1/sqrt(mult): a folded group then draws
+one offset with the spread of the mean of its fingers' own draws, which
+are independent in the unfolded netlist. Fingers that differ
 in any of these, such as the end fingers of a row, stay apart. Nothing
 else of the netlist changes: parasitic capacitors, varactors, MIM
 capacitors and resistors are copied as they stand.
@@ -105,7 +109,7 @@ def fold(lines, source="netlist"):
             model, d, g, s, b = item[:5]
             params = " ".join(f"{k}={v}" for k, v in item[5:])
             name, count = groups[item]
-            text.append(f"{name} {d} {g} {s} {b} {model} {params} m={count}")
+            text.append(f"{name} {d} {g} {s} {b} {model} {params} mult={count} m={count}")
         else:
             text.append(item)
     if not any(isinstance(i, tuple) for i in out):
