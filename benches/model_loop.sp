@@ -131,6 +131,12 @@ xks8b ks8b   nks8 dcpath
 * estimate (7 by default) and its steps 5 ns, which halves its time with
 * the line levels unchanged to a tenth of a millivolt.
 .option method=gear reltol=1e-4 noopiter trtol=50
+* The wake one-shot in bias_gen has one DC state with en high: its
+* delay node charged, the boost off. Without this hint the solution
+* from scratch took gmin stepping through the boost's turn-on, about
+* 2,900 Newton iterations for each DC solution against 430 (ota_dc,
+* slow_hot); the hint is released once the solution is near.
+.nodeset v(xdut.xbias.dly)={vdd} v(xdut.xbias.dlys)=0 v(xdut.xbias.boostb)={vdd} v(xdut.xbias.boost)=0
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(vctl) v(gp) v(gn) v(tailg) v(sinkg)
