@@ -45,8 +45,11 @@ vmark thdmark 0 pulse(0 1 1979.5n 18.3n 0.2n 0.2n 200n)
 * A truncation error allowance of 50 (7 by default) and a 5 ns step limit
 * halve the time steps, most of which were under 30 ps long at the clock
 * edges. Each sample moved by at most 19 uV, nearly all of it at the input
-* frequency, and THD by 0.04 dB at slow.
-.option method=gear reltol=1e-4 trtol=50
+* frequency, and THD by 0.04 dB at slow. A relative tolerance of 1e-3
+* (1e-4 before) halves the time again and moved THD by 0.016 dB at slow
+* (-71.629 to -71.613 dBc) and by 0.12 dB at typical (-89.18 to -89.06
+* dBc), a tenth of a decibel against 5.6 dB of margin at slow.
+.option method=gear reltol=1e-3 trtol=50
 .control
 * Record from the cycle that starts at 1.8 us, after four free cycles.
 * Its first sample is 80 ns into amplify (1.9795 us), as thd.py is told.
