@@ -90,12 +90,6 @@ xsink sinkg  nsink dcpath
 * at the byp edge at the fast corner: a Newton guess drove the charge of
 * a sinkg varactor out of range (the CI run of d7983f5).
 .option method=gear reltol=1e-4 noopiter trtol=50
-* The wake one-shot in bias_gen has one DC state with en high: its
-* delay node charged, the boost off. Without this hint the solution
-* from scratch took gmin stepping through the boost's turn-on, about
-* 2,900 Newton iterations for each DC solution against 430 (ota_dc,
-* slow_hot); the hint is released once the solution is near.
-.nodeset v(xbias.dly)={vdd} v(xbias.dlys)=0 v(xbias.boostb)={vdd} v(xbias.boost)=0
 .control
 set num_threads=1
 save v(outp) v(outn) v(tailg) v(sinkg) v(inp) v(inn) v(vcm) v(xbias.nl)
