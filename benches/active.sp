@@ -41,6 +41,7 @@ cl2 outn 0 1p
 * clock edge.
 .option method=gear trtol=50
 .control
+set num_threads=1
 * Average over the four whole cycles from 1.2 us, two cycles after
 * the clocks start. The bench reference has its own source, so vdd
 * carries the stage alone.

@@ -28,6 +28,7 @@ cs1 soutp 0 1p
 cs2 soutn 0 1p
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(soutp) v(soutn)
 tran 0.5n 2800n uic
 let vout = v(outp) - v(outn)

@@ -42,6 +42,7 @@ xdut avdd 0 inp inn outp outn vcm iref p1 p1d p2 p2d en byp hold clk_en gs1 gs0
 
 .option method=gear reltol=1e-4
 .control
+set num_threads=1
 save v(tailg) v(sinkg)
 tran 5n 12.5u uic
 

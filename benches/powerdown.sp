@@ -33,6 +33,7 @@ cl2 outn 0 1p
 * to avoid ps steps at each clock edge.
 .option method=gear reltol=1e-4 trtol=50
 .control
+set num_threads=1
 * ngspice saves a device vector that does not exist as zeros and says
 * nothing, so the top unit of each string is looked up first to stop
 * the run.

@@ -7,6 +7,7 @@
 * The step limit is 10 ns, and the tick source of the clocks keeps the
 * step at 0.5 ns from the start of each judged phase to its sample.
 .control
+set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -8,6 +8,7 @@
 .include $ROOT/benches/settle_stage.inc
 
 .control
+set num_threads=1
 save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xota.xms2a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -18,6 +19,7 @@ save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_
 .include $ROOT/benches/settle_judge.inc
 
 .control
+set num_threads=1
 let win1_from = t_amp
 let win1_to = t_judge
 let win2_from = t_amp
@@ -27,6 +29,7 @@ let win2_to = t_judge
 .include $ROOT/benches/cascode_probes.inc
 
 .control
+set num_threads=1
 * Vds,sat of the tight stack devices and the tail at t_judge (BSIM4 vdsat, magnitude)
 meas tran vdsat_source find @m.xdut.xota.xms2a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge
 meas tran vdsat_pcascode find @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge

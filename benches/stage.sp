@@ -41,6 +41,7 @@ cl2 outn 0 1p
 
 .option method=gear reltol=1e-3 trtol=50
 .control
+set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

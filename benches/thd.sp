@@ -51,6 +51,7 @@ vmark thdmark 0 pulse(0 1 1979.5n 18.3n 0.2n 0.2n 200n)
 * dBc), a tenth of a decibel against 5.6 dB of margin at slow.
 .option method=gear reltol=1e-3 trtol=50
 .control
+set num_threads=1
 * Record from the cycle that starts at 1.8 us, after four free cycles.
 * Its first sample is 80 ns into amplify (1.9795 us), as thd.py is told.
 let first  = 1800n

@@ -5,6 +5,7 @@
 * phase after it in wake.txt. The first samples after ready are 80 ns
 * into the stretched phases of benches/clocks/wake.inc.
 .control
+set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -6,6 +6,7 @@
 .include $ROOT/benches/wake_stage.inc
 
 .control
+set num_threads=1
 save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[id]
 .endc
@@ -14,6 +15,7 @@ save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_
 
 * each judged amplify phase from its start, 80 ns before the sample
 .control
+set num_threads=1
 let win1_from = t1 - 80n
 let win1_to = t1
 let win2_from = t2 - 80n
