@@ -944,3 +944,62 @@ at slow_hot, and 0.19% and 3.6% after the changes to gains 4 and 8,
 where settling is not bound (commit b99d055). These rows stay on the
 pending list with their figures; settling margin at slow_hot is the
 next piece of work.
+
+44 CI time in device models and DC solutions
+============================================
+
+After section 38 the CI run on a fresh clone of commit 13f094f still
+took 22,800 s of ngspice time, and its four model-bench runs were
+stopped by their 15-minute time-outs. Two causes were found.
+
+The first is the number of devices. Magic extracts each finger of the
+drawn core as its own transistor: 366 transistors, against the 15
+instances of the schematic, and 402 of the stage's 801 devices. Fingers
+of one transistor have the same model, size, nets and areas, so they
+simulate as one instance with m set to their count. make layout-folded
+folds them (tools/fold_parallel.py, from signoff extract) into 30
+instances, and the stage's configuration names the folded netlist as
+the core's extraction, which signoff matches against the schematic and
+Magic's capacitance. Each instance also carries mult, which the kit's
+models read only to scale the sigma of their mismatch draw, so a folded
+group draws the spread of the mean of its fingers. The settle deck at
+typical then took 9,217 Newton iterations and 2,884 time points as
+before, its outputs moved by at most 23 nV, and its CPU time fell from
+89.5 s to 53.8 s. signoff/ota_core.toml keeps Magic's netlist as it
+stands. The first CI run with the folded core (commit ff246f0) had the
+folded instances without mult, so its settle mismatch samples drew a
+whole group's offset with one finger's spread and read 0.050 to 0.084%;
+the runs after commit d8e88bc carry mult.
+
+The second is the wake one-shot of section 42. It holds its delay node
+at avdd only through MPD, a current source on bp1. Each DC solution
+from scratch passed through iterates where MPD was off, the node fell
+and the boost turned on, so gmin stepping failed or fell through to
+source stepping: the first DC solution of the OTA gain deck at
+slow_hot took 2,896 Newton iterations, against 432 with the boost
+drawn out. A model loop deck makes about twelve DC solutions, and at
+slow and fast some fell through to source stepping, which printed a
+varactor's log(cosh) charge out of range; the model bench stops on such
+a line, and did at slow and fast in the CI run of ff246f0. A nodeset of
+the one-shot's nodes, a different gmin stepping and source stepping in
+50 steps each cured some decks and broke others. In the DC state with en
+high the delay node sits at avdd and carries no current, so the decks
+that solve DC points (OTA gain, stability, model loops, noise) now tie
+it to avdd through 1 kOhm, which moves no solution and defines the node
+on the way there: the model loop deck at gain 2, slow, took 12.6 s in
+place of 78 s with the same figures. The deck of the core alone keeps
+its form, since the tie let its transient stall at a plate edge at fast
+and slow_hot. For a user of the stage the DC solution is as hard as it
+was for these decks: a keeper on the delay node is left for the next
+revision of bias_gen.
+
+The THD bench now runs at a relative tolerance of 1e-3, as the settle,
+wake and stage benches do. At slow, the worst corner, THD moved from
+-71.629 to -71.613 dBc, and at typical from -89.18 to -89.06 dBc, against
+5.6 dB of margin to -66 dBc; the CPU time halved.
+
+The core gain bench of signoff/ota_core.toml stalled at a plate edge at
+fast in the CI run of d7983f5, a Newton guess driving a sinkg varactor's
+charge out of range. It now takes a truncation allowance of 50 and a
+5 ns step limit, as the stage's OTA gain bench does; its gain moved by at
+most 0.0014 dB at the other corners.

@@ -159,7 +159,15 @@ in its own tap ring, the kick varactors in one row by line with each
 half drawn as two units in the order a b b a, and the four output MIMs
 over the source rows. The block is 168 x 262 um.
 Sign-off simulates its capacitance extraction in every bench of the
-stage, with the other cells as schematics. The picture below is made by
+stage, with the other cells as schematics. Magic extracts each finger
+as its own transistor; `make layout-folded` folds the fingers that have
+the same model, size, nets and areas into one instance with m (and
+mult, which scales the kit's mismatch draw), 366 transistors into 30
+instances, which simulate as the fingers do in about half the time
+(design failures, section 44). signoff/noasettle.toml names the folded
+netlist as the core's extraction, and signoff matches it against the
+schematic and Magic's capacitance; signoff/ota_core.toml simulates
+Magic's netlist as it stands. The picture below is made by
 `make layout-png`.
 
 ![ota_core layout](doc/ota_core_layout.png)
@@ -191,6 +199,7 @@ make probes CORNER=ss VDD=1.62 TEMP=85     # output-stack device figures, schema
 make settle-long                           # the settle bench after 20 us of running, slow_hot
 make cffc                                  # settling with and without the kick, gains 1 to 8
 make layout                                # draws ota_core, runs its DRC, LVS and extraction
+make layout-folded                         # the core's extraction with its parallel fingers folded
 make crossings                             # shortest benches between the corners, outside CI
 make logic                                 # sequencer around the stage model, and the reset test
 make model-check CORNER=ss VDD=1.62 TEMP=85 # model against the transistors at one corner
@@ -257,7 +266,7 @@ patch, rsync) that it uses.
 | signoff | Sign-off of every row of the specification. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list. |
 | ngspice 45 | Every analog bench, with d_cosim for the sequencer |
 | xschem | Schematics, the source of every cell, and the netlists that sign-off simulates |
-| Magic | The OTA core's layout, drawn by layout/ota_core.tcl, and its extraction in sign-off |
+| Magic | The OTA core's layout, drawn by layout/ota_core.tcl, and its extraction in sign-off (`signoff extract`, folded by tools/fold_parallel.py for the stage's benches) |
 | netgen, KLayout | LVS and DRC of the OTA core, run by sign-off |
 | Verilator | The sequencer's co-simulation library (ngspice's vlnggen) and lint |
 | Icarus Verilog | The sequencer's self-checking testbench |
@@ -279,5 +288,5 @@ patch, rsync) that it uses.
 | crossings/ | The configuration of the points between the locked corners, run by `make crossings` |
 | tests/ | pytest tests, logic testbench, co-simulation smoke test, test inputs (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | Datasheet and its plots, design review table, notes on design failures, the schematic redraw check, the crossing results and the layout picture |
-| tools/ | README results table and the datasheet generator |
+| tools/ | README results table, the datasheet generator and the folding of the core's extraction |
 | model/ | Real-number model of the stage, its testbenches and its committed typical table |
