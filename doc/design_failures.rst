@@ -950,7 +950,7 @@ next piece of work.
 
 After section 38 the CI run on a fresh clone of commit 13f094f still
 took 22,800 s of ngspice time, and its four model-bench runs were
-stopped by their 15-minute time-outs. Two causes were found.
+stopped by their 15-minute time-outs. Three causes were found.
 
 The first is the number of devices. Magic extracts each finger of the
 drawn core as its own transistor: 366 transistors, against the 15
@@ -992,6 +992,13 @@ its form, since the tie let its transient stall at a plate edge at fast
 and slow_hot. For a user of the stage the DC solution is as hard as it
 was for these decks: a keeper on the delay node is left for the next
 revision of bias_gen.
+
+A third cause was the thread count. ngspice is built with OpenMP and
+runs two threads wherever a deck does not set num_threads, which the
+settle, wake, stage, THD, active-current, power-down and probe decks did
+not. With one thread the settle deck wrote the same record to the byte
+in 40.1 s of user time, against 65.5 s with two, on a machine loaded by
+a CI run. Every deck now sets one thread.
 
 The THD bench now runs at a relative tolerance of 1e-3, as the settle,
 wake and stage benches do. At slow, the worst corner, THD moved from

@@ -31,49 +31,49 @@ transistor-level xschem cell, and the analog top `pga` only wires them.
 
 <!-- results: typed out by tools/results_table.py, do not edit -->
 
-The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 13f094f (2026-12-26), signoff run signoff/noasettle.toml, which ended SIGNOFF FAIL on the model bench's time-out and the gain_change row, both dealt with after it`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
+The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 5464836 (2026-12-26), signoff run signoff/noasettle.toml, which ended SIGNOFF OPEN with every failing row on the pending list`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.053103 | % | slow_hot gain=2 | 0.0072062 | 0.053103 | missed on the schematic |
-| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.060318 | % | slow_hot gain=2 sample 5 | 0.047872 | 0.060318 | missed on the schematic |
+| Settling error at gain 2 over mismatch samples | at most 0.05 | 0.058902 | % | slow_hot gain=2 sample 3 | 0.048183 | 0.058902 | missed on the schematic |
 | OTA open-loop DC gain | at least 66 | 66.616 | dB | slow_hot | 66.616 | 69.564 | met on the schematic |
-| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.629 | dBc | slow gain=2 | -98.849 | -71.629 | met on the schematic |
-| THD at gain 2 over mismatch samples | at most -66 | -88.816 | dBc | typical gain=2 sample 3 | -89.132 | -88.816 | met on the schematic |
+| THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.613 | dBc | slow gain=2 | -99.044 | -71.613 | met on the schematic |
+| THD at gain 2 over mismatch samples | at most -66 | -88.487 | dBc | typical gain=2 sample 3 | -89.292 | -88.487 | met on the schematic |
 | Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.56 | uV | typical gain=2 | 109.56 | 109.56 | met on the schematic |
 | Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.15 | uV | slow_hot gain=2 | 116.15 | 116.15 | met on the schematic |
 | From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | 1.9774 | 1.9774 | met on the schematic |
-| Error of that first sample against the settled output, held input | at most 0.05 | 0.059506 | % | slow_hot gain=2 | 0.0048559 | 0.059506 | missed on the schematic |
+| Error of that first sample against the settled output, held input | at most 0.05 | 0.059509 | % | slow_hot gain=2 | 0.0048559 | 0.059509 | missed on the schematic |
 | Average supply current while amplifying, worst gain | at most 1.2 | 0.96304 | mA | typical | 0.96304 | 0.96304 | met on the schematic |
 | Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36766 | uA | fast | 0.36766 | 0.36766 | met on the schematic |
 | Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.5655 | % | typical | 1.5655 | 1.5655 | met on the schematic |
 | The same function check at every corner | at most 5 | 4.2276 | % | slow_hot | 1.5655 | 4.2276 | met on the schematic |
 | Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.368 | deg | slow gain=1 | 77.368 | 81.222 | met on the schematic |
 | Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.42 | deg | typical gain=1 | 109.42 | 112.51 | met on the schematic |
-| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 |  | % of step |  |  |  | not measured |
+| Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 | 0.010995 | % of step | slow_hot | 0.0012301 | 0.010995 | met on the schematic |
 | Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 19.179 | ns | typical | 19.179 | 19.179 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.218 | ns | typical | 0.218 | 0.218 | met |
 | Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.7724 | % | slow_hot gain=8 | 1.2037 | 3.7724 | missed on the schematic (stretch) |
-| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 |  | dB |  |  |  | not measured (stretch) |
+| Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 | 67.586 | dB | fast | 67.586 | 70.245 | met on the schematic (stretch) |
 | First sample after the change to gain 2, against the end of its own amplify phase | at most 0.05 | 0.070551 | % | slow | 0.0037194 | 0.070551 | missed on the schematic |
 
 The simulated and CPU time of each bench, from the same run, is given in the next table (one ngspice thread a run, ngspice time only; the model bench's Icarus runs and the logic and flow benches are not counted, and a command bench's simulated time is the sum over its ngspice runs).
 
 | Bench | Runs | Simulated a run (us) | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| active | 1 | 8.8 | 202 | 202 |
-| model | 4 | 7.3 | 1555 | 5848 |
-| noise | 2 | 1.3 | 155 | 293 |
-| ota_dc | 4 | 1.3 | 260 | 818 |
-| powerdown | 1 | 20 | 288 | 288 |
-| settle | 16 | 3.4 | 174 | 1743 |
-| stability | 4 | 2.6 | 582 | 1988 |
-| stage | 4 | 9.21 | 856 | 2819 |
-| thd | 8 | 14.6 | 788 | 6029 |
-| wake | 4 | 17.2 | 668 | 2540 |
+| active | 1 | 8.8 | 101 | 101 |
+| model | 4 | 7.3 | 343 | 1269 |
+| noise | 2 | 1.3 | 40 | 75 |
+| ota_dc | 4 | 1.3 | 63 | 232 |
+| powerdown | 1 | 20 | 142 | 142 |
+| settle | 16 | 3.4 | 73 | 872 |
+| stability | 4 | 2.6 | 105 | 385 |
+| stage | 4 | 9.21 | 355 | 1207 |
+| thd | 8 | 14.6 | 213 | 1672 |
+| wake | 4 | 17.2 | 315 | 1209 |
 
 <!-- results end -->
 
@@ -82,27 +82,32 @@ which the clocks stretch to 500 ns, and the settle bench judges a
 positive step after negative samples and a negative step after it
 (benches/judge.py). On these benches settling at gain 2 misses at
 slow_hot (0.053% for the negative step), the mismatch samples there
-give 0.048 to 0.060%, the first sample after a wake misses at slow_hot
+give 0.048 to 0.059%, the first sample after a wake misses at slow_hot
 (0.060%), and the first sample after the change to gain 2 misses at slow
 (0.071%). Those rows are on the pending list with their runs.
 
-`.ci/run` is over the 170 CPU-minutes that it may take. The ngspice runs
-of the stage's sign-off alone took 22,800 s of CPU time in the run on a
-fresh clone of commit 13f094f, although each deck's steps were cut (a
-truncation allowance of 50, a loose step limit outside the judged
-windows, design failures, section 38). The item stays on the pending
-list with its figures.
+`.ci/run` on a fresh clone of commit 5464836, the run of the tables
+above, took 37 min 55 s of wall time and 153.8 CPU-minutes (user time
+of the whole run, with an empty HOME on this 8-core machine), against
+the 170 that it may take. Its ngspice runs took 8,470 s of CPU time:
+7,164 s in the rows of the table above and 1,306 s in the planted
+faults. The run before these changes, on commit 13f094f, spent 22,800 s
+in its ngspice runs. Three causes were removed (design failures,
+section 44): the stage's benches simulate the core's extraction with
+its identical fingers folded into one instance each, the decks that
+solve DC points tie the wake one-shot's delay node to avdd so that the
+solution no longer falls through gmin stepping, and every deck runs
+one ngspice thread. The THD bench also runs at a relative tolerance of
+1e-3, which moved THD by at most 0.12 dB.
 
 ### Model, logic and flow
 
 The model bench fits the real-number model to the transistors at each
 corner (loop gain, transconductance, slew current and gain against swing
 at the kicked bias of each gain) and runs the settle bench's positive
-step on both. In the CI run named above it ran out of its 15 minutes of
-wall time at every corner, on a full machine, so model_agreement was not
-measured there; its limit is now 45 minutes. A `signoff sim` of the
-model bench at slow_hot on commit b99d055 gave an agreement of 0.0169%
-of the step against the specification's 0.02%, and an SNDR of 68.7 dB.
+step on both. In the CI run named above the model agreed with the
+transistors to within 0.0012 to 0.0110% of the step (slow_hot worst)
+against the specification's 0.02%, and its SNDR was 67.6 to 70.2 dB.
 The model has no output common-mode state, which is most of the
 disagreement at slow_hot (doc/model.rst). In the CI run named above the
 sequencer's testbench around the model (Verilator) and the reset test
