@@ -58,7 +58,8 @@ probes: netlist cosim layout-folded
 # the settle bench after 20 us of running, at slow_hot; reported
 settle-long: netlist layout-folded
 	signoff sim $(SIGNOFF_CONFIG) settle_long --corner slow_hot --at gain=2 --samples 0 --out $(BUILD)/settle_long
-	@grep -E '^[a-z_0-9]+ = ' $(BUILD)/settle_long/spec/settle_long/*/run.log
+	@grep -hE '^[a-z_0-9]+ = ' $(BUILD)/settle_long/spec/settle_long/*/run.log \
+	  $(BUILD)/settle_long/spec/settle_long/*/post.log
 
 # the kick against static kick plates, at every gain; reported
 cffc: netlist layout-folded

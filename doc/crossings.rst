@@ -50,8 +50,12 @@ vcm - 0.1 V and vcm + 0.1 V, at gains 1 and 2 (R8).
 =========
 
 Every figure below comes from one run of ``make crossings`` on commit
-7093139 (2026-12-25), with ota_core extracted and the other cells as
-schematics. Failures are marked.
+5464836 (2026-12-26), with ota_core extracted (its parallel fingers
+folded, design failures, section 44) and the other cells as schematics.
+The settle and wake benches judge each sample against the end of its
+own amplify phase, the settle bench for both signs of the step, and the
+wake column gives the worse of the wake bench's two releases. Failures
+are marked.
 
 .. list-table::
    :header-rows: 1
@@ -63,44 +67,44 @@ schematics. Failures are marked.
      - Wake error (%)
      - Line time constants, tail / sink (us)
    * - tt_1v62_85
-     - 0.024
+     - 0.020
      - 66.9
      - 81.2 / 113.3
-     - 0.066, fails
-     - 3.8 / 12.7
+     - 0.023
+     - 3.9 / 13.7
    * - ss_1v62_27
-     - 0.012
+     - 0.016
      - 67.0
      - 79.6 / 111.8
-     - 0.011
-     - 3.8 / 18.0
+     - 0.019
+     - 4.0 / 21.5
    * - ss_1v62_85_low
-     - 0.026
+     - 0.019
      - 66.8
-     - 80.1 / 118.5
-     - 0.052, fails
-     - 2.9 / 8.1
+     - 80.0 / 118.5
+     - 0.023
+     - 3.0 / 9.0
    * - ff_1v62_85
-     - 0.026
+     - 0.019
      - 67.3
      - 80.9 / 115.8
-     - 0.117, fails
-     - 3.5 / 8.6
+     - 0.018
+     - 3.6 / 9.1
    * - ff_1v62_m20
      - 0.002
-     - 67.6
+     - 67.7
      - 78.7 / 118.1
-     - 0.044
-     - 3.3 / 7.0
+     - 0.010
+     - 3.6 / 7.5
    * - ff_1v98_m20
-     - 0.009
-     - 69.9
+     - 0.012
+     - 70.0
      - 78.6 / 111.4
-     - 0.039
-     - 3.3 / 6.3
+     - 0.007
+     - 3.5 / 6.6
 
 The wake time is 1.977 us at every point. Settling at gain 8 (a stretch
-row) is 0.28 to 2.6%.
+row) is 0.29 to 2.9%.
 
 The noise estimate at the two noise points is given below.
 
@@ -116,12 +120,12 @@ The noise estimate at the two noise points is given below.
      - 92.9
      - 121.8, fails
    * - ss_1v62_85_low
-     - 85.6
-     - 99.2
-     - 131.0, fails
+     - 85.5
+     - 99.1
+     - 130.9, fails
 
-The input common-mode runs are given below (settling error at 80 ns and
-the tail's Vds at that instant).
+The input common-mode runs are given below (settling error at 80 ns,
+the worse of the two signs, and the tail's Vds at that instant).
 
 .. list-table::
    :header-rows: 1
@@ -130,38 +134,45 @@ the tail's Vds at that instant).
      - vcm - 0.1 V
      - vcm + 0.1 V
    * - slow, 1
-     - 0.0008%, 408 mV
-     - 0.0007%, 263 mV
+     - no figure, fails: the transient stopped at 0.64 us
+     - 0.0076%, 263 mV
    * - slow, 2
-     - 0.0039%, 384 mV
-     - 0.0011%, 259 mV
+     - 0.0089%, 384 mV
+     - 0.0061%, 260 mV
    * - slow_hot, 1
-     - 0.0017%, 459 mV
-     - 0.0079%, 311 mV
+     - 0.011%, 460 mV
+     - 0.021%, 313 mV
    * - slow_hot, 2
-     - 0.043%, 437 mV
-     - 0.056%, fails, 310 mV
+     - 0.049%, 439 mV
+     - 0.059%, fails, 312 mV
 
 3 Failures
 ==========
 
 Each failure is on the pending list with its figure.
 
-The first sample after a wake fails at low supply when warm for every
-process (tt, ff and ss with low passives). It is the same mechanism as
-in design failures, section 23: hold drags vcmi with the OTA's
-imbalance, and the output common mode relaxes over the first cycles
-after ready. The structural fix is a common-mode feedback that runs
-during hold.
+The first sample after a wake now meets its limit at every point, with
+0.023% at worst (tt_1v62_85 and ss_1v62_85_low). On the run of commit
+7093139 it failed at 1.62 V and 85 C for every process, on a bench that
+held the first sample against a later sample. Since then the bench
+judges it against the end of its own amplify phase, and the wake boost
+of design failures, section 42, was added; which of the two closed the
+case was not run apart.
 
 Noise fails where kT/C is high. At ss_1v62_85_low the 10% lower
-sampling capacitance gives 85.6 uV of kT/C, which leaves 81 uV for the
+sampling capacitance gives 85.5 uV of kT/C, which leaves 81 uV for the
 OTA against its 99 uV. At tt_1v62_85 the OTA gives 92.9 uV against the
 86 uV that remains. The OTA noise would have to fall by about 20%
 with the same settling, which the attempts of design failures, sections
 13 and 17, did not reach.
 
 At slow_hot, gain 2, an input common mode 0.1 V above vcm settles to
-0.056%. Raising vsum to 2/3 of avdd (design failures, section 22) moved
-it from 0.076%, and the remaining miss follows the nominal row's
-0.049% there.
+0.059% for the worse sign, against 0.053% for the nominal row there,
+which misses too (settling margin at slow_hot is the next piece of
+work).
+
+At slow, gain 1, with the input common mode 0.1 V below vcm, the
+transient stopped at 0.64 us: a Newton guess drove the log(cosh) charge
+of a kick varactor out of range, and the time step fell below ngspice's
+least. The run gives no figure, so that case is open on the pending
+list with the input common-mode row.

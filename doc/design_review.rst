@@ -215,11 +215,15 @@ it. Status is taken from the runs named in section 2.
      - moderate
      - The wake boost is matched to the bp1 diode and ends on bp1 before
        byp opens, and each kick half is drawn as two units, a b b a
-       (design failures, sections 39 to 42). The drift is within 1% of
-       the kick at typical, and 1.2 to 1.7% is left at slow_hot and on the
-       tail line at fast, where the tail kick grows while the CMFB corrects
-       the hold preset (open, on the pending list). ``make settle-long``
-       runs the settle bench after 20 us of running at slow_hot.
+       (design failures, sections 39 to 42). In the CI run of 5464836
+       the drift over the THD record was within 1% of the kick at
+       typical; 1.2 to 1.6% was left at slow_hot, 1.4% on the tail line
+       at fast, and 6.4% (tail) and 11.5% (sink) at slow, where the tail
+       kick grows while the CMFB corrects the hold preset (open, on the
+       pending list). ``make settle-long`` runs the settle bench after
+       20 us of running at slow_hot: 0.0462% and 0.0523% for the two
+       steps on commit 5464836, against 0.0465% and 0.0531% in the
+       sign-off run.
      - the line drift of the THD bench (check_line_drift) and
        ``make settle-long``.
    * - R22

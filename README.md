@@ -85,6 +85,11 @@ slow_hot (0.053% for the negative step), the mismatch samples there
 give 0.048 to 0.059%, the first sample after a wake misses at slow_hot
 (0.060%), and the first sample after the change to gain 2 misses at slow
 (0.071%). Those rows are on the pending list with their runs.
+`make settle-long` runs the same two judged steps after 20 us of
+running at slow_hot, a hundred more cycles than the sign-off bench: on
+commit 5464836 it read 0.0462% for the positive step and
+0.0523% for the negative one, against 0.0465% and 0.0531% in the
+sign-off run above.
 
 `.ci/run` on a fresh clone of commit 5464836, the run of the tables
 above, took 37 min 55 s of wall time and 153.8 CPU-minutes (user time
@@ -122,19 +127,15 @@ with a 5% derate.
 the locked corners (low supply when warm, the fast process at low supply
 and when cold, low passives when cold and when warm) and the settle
 bench with the input common mode at vcm +- 0.1 V. In its run on commit
-7093139 every point met settling at gain 2 (0.026% at worst), the OTA
-gain (66.8 dB), both phase margins and the wake time, and both kicked
-lines kept a time constant of at least 2.9 us. Three cases fail and are
-on the pending list: the first sample after wake at 1.62 V and 85 C
-(0.117% at ff, 0.066% at tt, 0.052% at ss with low passives), the noise
-at tt, 1.62 V, 85 C (121.8 uV) and at ss, 1.62 V, 85 C with low passives
-(131.0 uV), and settling at slow_hot with the input common mode 0.1 V
-above vcm (0.056%). doc/crossings.rst has every figure. `make crossings`
-was not rerun on the benches that now judge both signs and each sample's
-own phase. The wake bench alone ran at two of the points on commit
-6813eae: at ff and at tt, 1.62 V, 85 C, the first samples after ready
-were 0.011% and 0.013%, and 0.0064% and 0.023% (design failures,
-section 37).
+5464836 every point met settling at gain 2 for both signs (0.020% at
+worst), the OTA gain (66.8 dB), both phase margins, the wake time and
+the first sample after wake (0.023% at worst), and both kicked lines
+kept a time constant of at least 3.0 us. Three cases fail and are on
+the pending list: the noise at tt, 1.62 V, 85 C (121.8 uV) and at ss,
+1.62 V, 85 C with low passives (130.9 uV), settling at slow_hot with
+the input common mode 0.1 V above vcm (0.059%), and the run at slow,
+gain 1, with the input common mode 0.1 V below vcm, whose transient
+stopped at 0.64 us. doc/crossings.rst has every figure.
 
 ### Effect of the clock-feedthrough compensation
 
