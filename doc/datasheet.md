@@ -1,4 +1,4 @@
-<!-- written by tools/datasheet.py (make datasheet) on commit 9170463; do not edit -->
+<!-- written by tools/datasheet.py (make datasheet) on commit efea862; do not edit -->
 
 # noasettle-pga datasheet
 
@@ -59,43 +59,44 @@ Each row of the specification is given with the worst figure over the points tha
 
 ### 4.1 Whole stage
 
-The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in /work/ci3/build/signoff/noasettle, whose values file is dated 2026-12-26 00:36 UTC. The checkout that holds that folder was at commit e93e2e7 when this datasheet was generated, and the run's verdict was SIGNOFF PASS.
+The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in build/signoff/noasettle, whose values file is dated 2026-12-26 12:15 UTC. The checkout that holds that folder was at commit 5464836 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `settle_g2` | Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.049071 | % | slow_hot gain=2 | +0.0009293 | 4 | extracted ota_core, other cells schematic | met |
-| `settle_g2_mismatch` | Settling error at gain 2 over mismatch samples | at most 0.05 | 0.0085435 | % | typical gain=2 sample 8 | +0.04146 | 8 | extracted ota_core, other cells schematic | met |
-| `ota_gain` | OTA open-loop DC gain | at least 66 | 66.603 | dB | slow_hot | +0.6027 | 4 | extracted ota_core, other cells schematic | met |
-| `thd_g2` | THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.529 | dBc | slow gain=2 | +5.529 | 4 | extracted ota_core, other cells schematic | met |
-| `thd_g2_mismatch` | THD at gain 2 over mismatch samples | at most -66 | -88.415 | dBc | typical gain=2 sample 3 | +22.42 | 4 | extracted ota_core, other cells schematic | met |
-| `noise_g2_typical` | Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.59 | uV | typical gain=2 | +10.41 | 1 | extracted ota_core, other cells schematic | met |
-| `noise_g2_slow_hot` | Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.17 | uV | slow_hot gain=2 | +3.83 | 1 | extracted ota_core, other cells schematic | met |
+| `settle_g2` | Settling error 80 ns into amplify, gain 2, 0.8 V differential step, 1 pF per side | at most 0.05 | 0.053103 | % | slow_hot gain=2 | -0.003103 | 4 | extracted ota_core, other cells schematic | missed |
+| `settle_g2_mismatch` | Settling error at gain 2 over mismatch samples | at most 0.05 | 0.058902 | % | slow_hot gain=2 sample 3 | -0.008902 | 8 | extracted ota_core, other cells schematic | missed |
+| `ota_gain` | OTA open-loop DC gain | at least 66 | 66.616 | dB | slow_hot | +0.6156 | 4 | extracted ota_core, other cells schematic | met |
+| `thd_g2` | THD at 1.0 Vpp differential output, gain 2, coherent 64-cycle record | at most -66 | -71.613 | dBc | slow gain=2 | +5.613 | 4 | extracted ota_core, other cells schematic | met |
+| `thd_g2_mismatch` | THD at gain 2 over mismatch samples | at most -66 | -88.487 | dBc | typical gain=2 sample 3 | +22.49 | 4 | extracted ota_core, other cells schematic | met |
+| `noise_g2_typical` | Input-referred noise, differential, gain 2: sampled kT/C plus OTA .noise (an estimate) | at most 120 | 109.56 | uV | typical gain=2 | +10.44 | 1 | extracted ota_core, other cells schematic | met |
+| `noise_g2_slow_hot` | Input-referred noise at the slow corner, 85 C: an estimate | at most 120 | 116.15 | uV | slow_hot gain=2 | +3.852 | 1 | extracted ota_core, other cells schematic | met |
 | `wake_time` | From power-down release to the sampling instant of the first amplify phase after ready | at most 2 | 1.9774 | us | typical gain=2 | +0.0226 | 4 | extracted ota_core, other cells schematic | met |
-| `wake_error` | Error of that first sample against the settled output, held input | at most 0.05 | 0.040872 | % | fast gain=2 | +0.009128 | 4 | extracted ota_core, other cells schematic | met |
-| `active_current` | Average supply current while amplifying, worst gain | at most 1.2 | 0.9724 | mA | typical | +0.2276 | 1 | extracted ota_core, other cells schematic | met |
-| `powerdown_current` | Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36752 | uA | fast | +0.6325 | 1 | extracted ota_core, other cells schematic | met |
-| `function_typical` | Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.6916 | % | typical | +3.308 | 1 | extracted ota_core, other cells schematic | met |
-| `function` | The same function check at every corner | at most 5 | 4.3438 | % | slow_hot | +0.6562 | 4 | extracted ota_core, other cells schematic | met |
-| `stability_differential` | Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.387 | deg | slow gain=1 | +17.39 | 4 | extracted ota_core, other cells schematic | met |
-| `stability_common_mode` | Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.45 | deg | typical gain=1 | +64.45 | 4 | extracted ota_core, other cells schematic | met |
-| `model_agreement` | Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 | 0.015235 | % of step | slow_hot | +0.004765 | 4 | model | met |
+| `wake_error` | Error of that first sample against the settled output, held input | at most 0.05 | 0.059509 | % | slow_hot gain=2 | -0.009509 | 4 | extracted ota_core, other cells schematic | missed |
+| `active_current` | Average supply current while amplifying, worst gain | at most 1.2 | 0.96304 | mA | typical | +0.237 | 1 | extracted ota_core, other cells schematic | met |
+| `powerdown_current` | Analog supply current in power-down, sequencer in reset, bench reference excluded | at most 1 | 0.36766 | uA | fast | +0.6323 | 1 | extracted ota_core, other cells schematic | met |
+| `function_typical` | Whole stage with its sequencer: worst gain error over gains 1, 2, 4 and 8 (a function check) | at most 5 | 1.5655 | % | typical | +3.435 | 1 | extracted ota_core, other cells schematic | met |
+| `function` | The same function check at every corner | at most 5 | 4.2276 | % | slow_hot | +0.7724 | 4 | extracted ota_core, other cells schematic | met |
+| `stability_differential` | Differential loop phase margin, amplify configuration, gain 1 | at least 60 | 77.368 | deg | slow gain=1 | +17.37 | 4 | extracted ota_core, other cells schematic | met |
+| `stability_common_mode` | Common-mode feedback loop phase margin, amplify configuration, gain 1 | at least 45 | 109.42 | deg | typical gain=1 | +64.42 | 4 | extracted ota_core, other cells schematic | met |
+| `model_agreement` | Model against transistors: settling error 80 ns into amplify, gain 2 | at most 0.02 | 0.010995 | % of step | slow_hot | +0.009005 | 4 | model | met |
 | `logic_bench` | Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | typical | +0 | 1 | logic | met |
 | `logic_reset` | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | typical | +0 | 1 | logic | met |
 | `flow_violations` | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typical | +0 | 1 | logic | met |
 | `flow_setup_slack` | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 19.179 | ns | typical | +19.18 | 1 | logic | met |
 | `flow_hold_slack` | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.218 | ns | typical | +0.218 | 1 | logic | met |
-| `settle_g8` | Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.5125 | % | slow_hot gain=8 | -3.463 | 4 | extracted ota_core, other cells schematic | missed (stretch) |
+| `settle_g8` | Settling error at gain 8, 0.8 V differential step | at most 0.05 | 3.7724 | % | slow_hot gain=8 | -3.722 | 4 | extracted ota_core, other cells schematic | missed (stretch) |
 | `model_sndr` | Model SNDR at gain 2, 1.0 Vpp output, kT/C included | at least 62 | 67.586 | dB | fast | +5.586 | 4 | model | met (stretch) |
+| `gain_change` | First sample after the change to gain 2, against the end of its own amplify phase | at most 0.05 | 0.070551 | % | slow | -0.02055 | 4 | extracted ota_core, other cells schematic | missed |
 
-`settle_g8` misses its limit by 3.463 % at slow_hot gain=8 (a stretch row, which gates nothing). The values file labels the simulated figures 'schematic', as sign-off does for a configuration of kind models. The run's cell folder holds the extraction of ota_core that its benches simulated.
+`settle_g2` misses its limit by 0.003103 % at slow_hot gain=2 (a binding row). `settle_g2_mismatch` misses its limit by 0.008902 % at slow_hot gain=2 sample 3 (a binding row). `wake_error` misses its limit by 0.009509 % at slow_hot gain=2 (a binding row). `settle_g8` misses its limit by 3.722 % at slow_hot gain=8 (a stretch row, which gates nothing). `gain_change` misses its limit by 0.02055 % at slow (a binding row). The values file labels the simulated figures 'schematic', as sign-off does for a configuration of kind models. The run's cell folder holds the extraction of ota_core that its benches simulated.
 
 ### 4.2 OTA core alone
 
-The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in /work/ci3/build/signoff/ota_core, whose values file is dated 2026-12-26 00:44 UTC. The checkout that holds that folder was at commit e93e2e7 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
+The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in build/signoff/ota_core, whose values file is dated 2026-12-26 12:34 UTC. The checkout that holds that folder was at commit 5464836 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `core_gain` | Open-loop DC gain of the drawn OTA core, extracted | at least 66 | 68.53 | dB | slow_hot | +2.53 | 4 | extracted ota_core | met |
+| `core_gain` | Open-loop DC gain of the drawn OTA core, extracted | at least 66 | 68.595 | dB | slow_hot | +2.595 | 4 | extracted ota_core | met |
 
 Every row is measured and meets its limit.
 
@@ -125,36 +126,36 @@ The next table gives the time from the start of a 500 ns amplify phase until eac
 
 The results below are taken from section 2 of the same document.
 
-Every figure below comes from one run of `make crossings` on commit 7093139 (2026-12-25), with ota_core extracted and the other cells as schematics. Failures are marked.
+Every figure below comes from one run of `make crossings` on commit 5464836 (2026-12-26), with ota_core extracted (its parallel fingers folded, design failures, section 44) and the other cells as schematics. The settle and wake benches judge each sample against the end of its own amplify phase, the settle bench for both signs of the step, and the wake column gives the worse of the wake bench's two releases. Failures are marked.
 
 | Point | Settle, gain 2 (%) | OTA gain (dB) | Phase margin DM / CM (deg) | Wake error (%) | Line time constants, tail / sink (us) |
 |---|---|---|---|---|---|
-| tt_1v62_85 | 0.024 | 66.9 | 81.2 / 113.3 | 0.066, fails | 3.8 / 12.7 |
-| ss_1v62_27 | 0.012 | 67.0 | 79.6 / 111.8 | 0.011 | 3.8 / 18.0 |
-| ss_1v62_85_low | 0.026 | 66.8 | 80.1 / 118.5 | 0.052, fails | 2.9 / 8.1 |
-| ff_1v62_85 | 0.026 | 67.3 | 80.9 / 115.8 | 0.117, fails | 3.5 / 8.6 |
-| ff_1v62_m20 | 0.002 | 67.6 | 78.7 / 118.1 | 0.044 | 3.3 / 7.0 |
-| ff_1v98_m20 | 0.009 | 69.9 | 78.6 / 111.4 | 0.039 | 3.3 / 6.3 |
+| tt_1v62_85 | 0.020 | 66.9 | 81.2 / 113.3 | 0.023 | 3.9 / 13.7 |
+| ss_1v62_27 | 0.016 | 67.0 | 79.6 / 111.8 | 0.019 | 4.0 / 21.5 |
+| ss_1v62_85_low | 0.019 | 66.8 | 80.0 / 118.5 | 0.023 | 3.0 / 9.0 |
+| ff_1v62_85 | 0.019 | 67.3 | 80.9 / 115.8 | 0.018 | 3.6 / 9.1 |
+| ff_1v62_m20 | 0.002 | 67.7 | 78.7 / 118.1 | 0.010 | 3.6 / 7.5 |
+| ff_1v98_m20 | 0.012 | 70.0 | 78.6 / 111.4 | 0.007 | 3.5 / 6.6 |
 
 The noise estimate at the two noise points is given below.
 
 | Point | kT/C (uV) | OTA (uV) | Total (uV) |
 |---|---|---|---|
 | tt_1v62_85 | 78.8 | 92.9 | 121.8, fails |
-| ss_1v62_85_low | 85.6 | 99.2 | 131.0, fails |
+| ss_1v62_85_low | 85.5 | 99.1 | 130.9, fails |
 
-The input common-mode runs are given below (settling error at 80 ns and the tail's Vds at that instant).
+The input common-mode runs are given below (settling error at 80 ns, the worse of the two signs, and the tail's Vds at that instant).
 
 | Corner, gain | vcm - 0.1 V | vcm + 0.1 V |
 |---|---|---|
-| slow, 1 | 0.0008%, 408 mV | 0.0007%, 263 mV |
-| slow, 2 | 0.0039%, 384 mV | 0.0011%, 259 mV |
-| slow_hot, 1 | 0.0017%, 459 mV | 0.0079%, 311 mV |
-| slow_hot, 2 | 0.043%, 437 mV | 0.056%, fails, 310 mV |
+| slow, 1 | no figure, fails: the transient stopped at 0.64 us | 0.0076%, 263 mV |
+| slow, 2 | 0.0089%, 384 mV | 0.0061%, 260 mV |
+| slow_hot, 1 | 0.011%, 460 mV | 0.021%, 313 mV |
+| slow_hot, 2 | 0.049%, 439 mV | 0.059%, fails, 312 mV |
 
 ## 7 Typical performance
 
-The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit 9170463, one run folder each under build/datasheet. They are not rows of the specification.
+The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit efea862, one run folder each under build/datasheet. They are not rows of the specification.
 
 ### 7.1 Settling
 
@@ -166,16 +167,16 @@ The error at that instant, read from the same waveforms, is given below.
 
 | Gain | Final value (V) | Error 80 ns into amplify (%) |
 |---|---|---|
-| 1 | 0.7994 | 0.00264 |
-| 2 | 0.7988 | 0.00552 |
-| 4 | 0.7978 | 0.0332 |
-| 8 | 0.7958 | 1.09 |
+| 1 | 0.7994 | 0.00189 |
+| 2 | 0.7988 | 0.00721 |
+| 4 | 0.7978 | 0.0329 |
+| 8 | 0.7959 | 1.13 |
 
 ### 7.2 Distortion
 
 ![spectrum](datasheet/thd.png)
 
-*Figure 2. Spectrum of the 64-sample record at gain 2, 1.0 Vpp differential output, THD -89.0 dBc and SFDR 89.4 dB. Bench thd, typical corner, ota_core extracted, other cells schematic, run folder build/datasheet/thd.*
+*Figure 2. Spectrum of the 64-sample record at gain 2, 1.0 Vpp differential output, THD -89.1 dBc and SFDR 89.2 dB. Bench thd, typical corner, ota_core extracted, other cells schematic, run folder build/datasheet/thd.*
 
 ### 7.3 Noise
 
@@ -195,4 +196,4 @@ The noise run uses the schematics, because the extraction renumbers the OTA's de
 
 ![ota_core layout](ota_core_layout.png)
 
-*Figure 5. The drawn OTA core, 168.44 x 267.45 um, as `make layout-png` pictures the GDS that layout/ota_core.tcl draws.*
+*Figure 5. The drawn OTA core, 168.44 x 262.45 um, as `make layout-png` pictures the GDS that layout/ota_core.tcl draws.*
