@@ -179,10 +179,9 @@ Magic's netlist as it stands. The picture below is made by
 ![ota_core layout](doc/ota_core_layout.png)
 
 `make layout` runs `signoff run signoff/ota_core.toml` on it: KLayout DRC
-is clean, LVS matches, and the core alone had 68.5 to 71.6 dB of DC gain
-over the four corners in the CI run of e93e2e7, before the kick row was
-redrawn. On the redrawn core `make layout` ended SIGNOFF OPEN with only
-the licon.16 row below open (a run made while the row was drawn). Magic's full rules flag
+is clean, LVS matches, and the core alone had 68.6 to 71.7 dB of DC gain
+over the four corners in the CI run of 5464836, which ended SIGNOFF OPEN
+with only the licon.16 row below open. Magic's full rules flag
 the gate of each of the 32 cap_var_lvt varactor units under licon.16
 ("all taps must be contacted"). A lone varactor drawn by the kit's own
 generator gave the same marker in a run made while the core was drawn,
