@@ -5,7 +5,6 @@
 * transient and sets two judged windows (win1_from to win1_to and
 * win2_from to win2_to, equal where it judges one).
 .control
-set num_threads=1
 let icasc1 = abs(@m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id])
 let icasc2 = abs(@m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[id])
 let itail = @m.xdut.xota.xmt.msky130_fd_pr__nfet_01v8[id]

@@ -19,7 +19,6 @@ save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_
 .include $ROOT/benches/settle_judge.inc
 
 .control
-set num_threads=1
 let win1_from = t_amp
 let win1_to = t_judge
 let win2_from = t_amp
@@ -29,7 +28,6 @@ let win2_to = t_judge
 .include $ROOT/benches/cascode_probes.inc
 
 .control
-set num_threads=1
 * Vds,sat of the tight stack devices and the tail at t_judge (BSIM4 vdsat, magnitude)
 meas tran vdsat_source find @m.xdut.xota.xms2a.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge
 meas tran vdsat_pcascode find @m.xdut.xota.xmpc2.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_judge

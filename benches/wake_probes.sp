@@ -15,7 +15,6 @@ save @m.xdut.xota.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmpc2.msky130_
 
 * each judged amplify phase from its start, 80 ns before the sample
 .control
-set num_threads=1
 let win1_from = t1 - 80n
 let win1_to = t1
 let win2_from = t2 - 80n

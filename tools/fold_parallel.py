@@ -87,7 +87,6 @@ def fold(lines, source="netlist"):
     if len(starts) != 1:
         raise FoldError(f"{len(starts)} subcircuits, one expected")
     groups = {}
-    order = []
     out = []
     for line in lines:
         mos = parse_mos(line)
@@ -98,7 +97,6 @@ def fold(lines, source="netlist"):
         key = fold_key(nets, model, params)
         if key not in groups:
             groups[key] = [name, 0]
-            order.append(key)
             out.append(key)
         groups[key][1] += 1
     text = [f"* folded by tools/fold_parallel.py from {source}: "
@@ -112,7 +110,7 @@ def fold(lines, source="netlist"):
             text.append(f"{name} {d} {g} {s} {b} {model} {params} mult={count} m={count}")
         else:
             text.append(item)
-    if not any(isinstance(i, tuple) for i in out):
+    if not groups:
         raise FoldError("no transistor in the netlist")
     if not any(l.lower().startswith(".ends") for l in text):
         raise FoldError("the subcircuit has no .ends")
