@@ -1,4 +1,4 @@
-* wake.sp  power-down release to the first settled sample
+* wake.sp  power-down release to the first sample after ready
 * ------------------------------------------------------------------
 * Both releases are judged: the time to the first amplify sample after
 * ready, that sample's error against the end of its own amplify phase,

@@ -151,13 +151,15 @@ the worse of the two signs, and the tail's Vds at that instant).
 
 Each failure is on the pending list with its figure.
 
-The first sample after a wake now meets its limit at every point, with
-0.023% at worst (tt_1v62_85 and ss_1v62_85_low). On the run of commit
-7093139 it failed at 1.62 V and 85 C for every process, on a bench that
-held the first sample against a later sample. Since then the bench
-judges it against the end of its own amplify phase, and the wake boost
-of design failures, section 42, was added; which of the two closed the
-case was not run apart.
+Against the end of its own amplify phase, the first sample after a wake
+now meets 0.05% at every point, with 0.023% at worst (tt_1v62_85 and
+ss_1v62_85_low). It is not judged against the settled output that the
+wake_error row names. On the run of commit 7093139 it failed at 1.62 V
+and 85 C for every process, on a bench that held the first sample
+against a later sample. Since then the bench judges it against the end
+of its own amplify phase, and the wake boost of design failures,
+section 42, was added; which of the two closed the case was not run
+apart.
 
 Noise fails where kT/C is high. At ss_1v62_85_low the 10% lower
 sampling capacitance gives 85.5 uV of kT/C, which leaves 81 uV for the

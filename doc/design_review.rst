@@ -254,9 +254,9 @@ it. Status is taken from the runs named in section 2.
      - Open: the pin still reaches the divider when byp opens, and the
        pin table says so. The wake bench releases pd 10 us after the
        supply ramp with the pin uncharged and loaded by 20 pF and 10 nA,
-       and that first sample misses at slow_hot (pending list). A pin on
-       its own divider tap, driven from the first bias cycle, is not
-       built.
+       and that first sample misses at slow_hot against its own amplify
+       phase (pending list). A pin on its own divider tap, driven from
+       the first bias cycle, is not built.
      - wake bench, first release.
    * - R25
      - .ci/run took 272 CPU-minutes, well over two hours on two cores.
@@ -268,6 +268,13 @@ it. Status is taken from the runs named in section 2.
        there). No row, corner, sample or record cycle was dropped.
      - the CPU time of .ci/run in the README, with each bench's
        simulated and CPU time.
+   * - R26
+     - The documents printed the own-phase wake figure under the row's
+       settled-output words, said ready meant the specification was met
+       and gave the OTA gain no bias.
+     - moderate
+     - Those claims narrowed and the OTA gain's bias stated.
+     - documents only.
    * - C1
      - A skewed pin change 01 to 10 passes the code 11, and ready rises
        with gs = 11 for a sample at gain 8.

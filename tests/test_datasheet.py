@@ -324,3 +324,15 @@ def test_folder_named_relative_to_its_checkout(tmp_path):
 def test_folder_in_no_checkout_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="in no other"):
         datasheet.shown_path(str(tmp_path), root=str(ROOT))
+
+
+# ---------------------------------------------------------------- row notes
+
+def test_row_notes_below_their_run(tmp_path):
+    run = datasheet.judge_run(str(make_run(tmp_path)))
+    text = datasheet.run_section(1, run, root=str(tmp_path))
+    assert datasheet.ROW_NOTES["ota_gain"] in text
+    assert datasheet.ROW_NOTES["wake_error"] in text
+
+    run["rows"] = [line for line in run["rows"] if line["name"] != "wake_error"]
+    assert datasheet.ROW_NOTES["wake_error"] not in datasheet.run_section(1, run, root=str(tmp_path))

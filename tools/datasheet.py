@@ -460,9 +460,28 @@ DESCRIPTION = (
     "flipped around a folded-cascode OTA, which gives gains of 1, 2, 4 and 8. At the start of "
     "amplify, MOS capacitors driven from the phase clocks kick the OTA's tail and sink bias "
     "lines (clock-feedthrough compensation), which shortens settling. The output settles to "
-    "0.05% 80 ns into amplify at a 5 MHz clock. A SystemVerilog sequencer clocked by p1 "
+    "0.05% 80 ns into amplify at a 5 MHz clock, except at slow_hot, and the first samples "
+    "after a wake or a gain change can miss that limit (section 4.1 and the pending list). "
+    "A SystemVerilog sequencer clocked by p1 "
     "registers the gain code, powers the stage down between bursts and wakes it in a fixed "
     "number of cycles, after which it raises ready.")
+
+
+# What a row's figure is, where the row's words alone would claim more.
+# Each note is printed below the table of a run that holds the row.
+ROW_NOTES = {
+    "wake_error": (
+        "The `wake_error` figure is the first sample after ready against the end of its own "
+        "amplify phase. Against the settled output of the held input, which the row names, the "
+        "first sample after ready misses 0.05% at every corner when pd is released soon after "
+        "power-on with the vcm pin uncharged, and at slow when it is released 0.4 us after the "
+        "supply comes up with the pin's load already at avdd/2. No bench of the project makes "
+        "that comparison. The misses come from runs on commit cdfcb1e that held the first "
+        "sample against an amplify phase nine cycles later with the same input."),
+    "ota_gain": (
+        "The OTA's DC gain is taken in amplify, with the tail and sink lines held at their "
+        "amplify-phase levels and the output common mode at the CMFB's balance."),
+}
 
 
 def listed(words):
@@ -551,6 +570,9 @@ def run_section(section, run, root=ROOT):
                      f"configuration of kind models. The run's cell folder holds the extraction of "
                      f"{listed(run['extracted'])} that its benches simulated.")
     text += [" ".join(notes), ""]
+    for line in run["rows"]:
+        if line["name"] in ROW_NOTES:
+            text += [ROW_NOTES[line["name"]], ""]
     return text
 
 

@@ -5,8 +5,9 @@ stage for the SKY130 process. It is a hard macro for the multiplexed
 electrode front end of a wearable ECG and bio-impedance chip, and it drives
 the chip's 12-bit SAR ADC. The stage samples on 2 pF per side, flips a
 pin-selected part of that capacitance around a folded-cascode OTA for gains
-of 1, 2, 4 and 8, and settles to 0.05% 80 ns into amplify at a 5 MHz clock.
-The OTA's tail and sink biases are kicked by MOS capacitors from the phase
+of 1, 2, 4 and 8, and settles to 0.05% 80 ns into amplify at a 5 MHz clock,
+except at slow_hot, and the first samples after a wake or a gain change can
+miss that limit (section 2 and the pending list). The OTA's tail and sink biases are kicked by MOS capacitors from the phase
 clocks (clock-feedthrough compensation), which speeds the amplify-phase
 response. A SystemVerilog sequencer powers the stage down between bursts
 and wakes it in a defined time. The datasheet is doc/datasheet.md, and
@@ -82,9 +83,24 @@ which the clocks stretch to 500 ns, and the settle bench judges a
 positive step after negative samples and a negative step after it
 (benches/judge.py). On these benches settling at gain 2 misses at
 slow_hot (0.053% for the negative step), the mismatch samples there
-give 0.048 to 0.059%, the first sample after a wake misses at slow_hot
-(0.060%), and the first sample after the change to gain 2 misses at slow
-(0.071%). Those rows are on the pending list with their runs.
+give 0.048 to 0.059%, the first sample after a wake misses against the
+end of its own amplify phase at slow_hot (0.060%), and the first sample
+after the change to gain 2 misses at slow (0.071%). Those rows are on
+the pending list with their runs.
+
+The wake_error figure is the first sample after ready against the end
+of its own amplify phase. Against the settled output of the held input,
+which the row names, the first sample after ready misses 0.05% at every
+corner when pd is released soon after power-on with the vcm pin
+uncharged, and at slow when it is released 0.4 us after the supply comes
+up with the pin's load already at avdd/2. No bench of the project makes
+that comparison. The misses come from runs on commit cdfcb1e that held
+the first sample against an amplify phase nine cycles later with the
+same input.
+
+The OTA's DC gain is taken in amplify, with the tail and sink lines held
+at their amplify-phase levels and the output common mode at the CMFB's
+balance.
 `make settle-long` runs the same two judged steps after 20 us of
 running at slow_hot, a hundred more cycles than the sign-off bench: on
 commit 5464836 it read 0.0462% for the positive step and
@@ -129,8 +145,9 @@ and when cold, low passives when cold and when warm) and the settle
 bench with the input common mode at vcm +- 0.1 V. In its run on commit
 5464836 every point met settling at gain 2 for both signs (0.020% at
 worst), the OTA gain (66.8 dB), both phase margins, the wake time and
-the first sample after wake (0.023% at worst), and both kicked lines
-kept a time constant of at least 3.0 us. Three cases fail and are on
+the first sample after wake against the end of its own amplify phase
+(0.023% at worst, not judged against the settled output), and both
+kicked lines kept a time constant of at least 3.0 us. Three cases fail and are on
 the pending list: the noise at tt, 1.62 V, 85 C (121.8 uV) and at ss,
 1.62 V, 85 C with low passives (130.9 uV), settling at slow_hot with
 the input common mode 0.1 V above vcm (0.059%), and the run at slow,
@@ -235,7 +252,7 @@ and every analog block on avdd.
 | p1, p1d, p2, p2d | input | Non-overlapping phase clocks, 5 MHz; p1 also clocks the sequencer |
 | g1, g0 | input | Gain 1, 2, 4, 8 for codes 00, 01, 10, 11 |
 | pd | input | Power-down, active high; resets the sequencer |
-| ready | output | High while the stage meets its specification at the registered gain |
+| ready | output | Raised a fixed number of p1 cycles after a wake or a gain change; the first samples after it can miss the settling limit (see the pending list) |
 
 A gain change is a handshake. Samples keep the old gain until ready has
 fallen and risen again, and the new code must be held on g1 and g0 until
@@ -256,8 +273,9 @@ so the divider takes it over only when byp opens, on the seventh p1 edge
 after the release. With the largest allowed load the string charges the
 pin with a time constant of about 30 us, so a release 10 us after the
 supply comes up finds the pin far below avdd/2. The wake bench runs that
-case, and its first sample after ready misses the settling limit at
-slow_hot (see the pending list).
+case. Its first sample after ready misses the settling limit at every
+corner against the settled output, and at slow_hot against the end of
+its own amplify phase, which the bench judges (see the pending list).
 
 ## 5 Tools
 
