@@ -7,8 +7,9 @@ the chip's 12-bit SAR ADC. The stage samples on 2 pF per side, flips a
 pin-selected part of that capacitance around a folded-cascode OTA for gains
 of 1, 2, 4 and 8, and settles to 0.05% 80 ns into amplify at a 5 MHz clock,
 except at slow_hot, and the first samples after a wake or a gain change can
-miss that limit (section 2 and the pending list). The OTA's tail and sink biases are kicked by MOS capacitors from the phase
-clocks (clock-feedthrough compensation), which speeds the amplify-phase
+miss that limit (section 2 and the pending list). The OTA's tail and sink
+biases are kicked by MOS capacitors from the phase clocks
+(clock-feedthrough compensation), which speeds the amplify-phase
 response. A SystemVerilog sequencer powers the stage down between bursts
 and wakes it in a defined time. The datasheet is doc/datasheet.md, and
 the real-number model of the stage is described in doc/model.rst.
@@ -32,7 +33,7 @@ transistor-level xschem cell, and the analog top `pga` only wires them.
 
 <!-- results: typed out by tools/results_table.py, do not edit -->
 
-The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 5464836 (2026-12-26), signoff run signoff/noasettle.toml, which ended SIGNOFF OPEN with every failing row on the pending list`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
+The table below is the specification's rows as judged by `.ci/run on a fresh clone of commit 71a02ec (2026-12-27), signoff run signoff/noasettle.toml, which ended SIGNOFF OPEN with every failing row on the pending list`. Every transistor-level bench of that run simulates ota_core from its extracted layout (capacitance only) and the other four cells from their schematics. Sign-off's status column reads 'on the schematic' for these rows all the same. The corner named is where the worst value was found.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,16 +66,16 @@ The simulated and CPU time of each bench, from the same run, is given in the nex
 
 | Bench | Runs | Simulated a run (us) | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| active | 1 | 8.8 | 101 | 101 |
-| model | 4 | 7.3 | 343 | 1269 |
-| noise | 2 | 1.3 | 40 | 75 |
-| ota_dc | 4 | 1.3 | 63 | 232 |
-| powerdown | 1 | 20 | 142 | 142 |
-| settle | 16 | 3.4 | 73 | 872 |
-| stability | 4 | 2.6 | 105 | 385 |
-| stage | 4 | 9.21 | 355 | 1207 |
-| thd | 8 | 14.6 | 213 | 1672 |
-| wake | 4 | 17.2 | 315 | 1209 |
+| active | 1 | 8.8 | 74 | 74 |
+| model | 4 | 7.3 | 292 | 1108 |
+| noise | 2 | 1.3 | 37 | 72 |
+| ota_dc | 4 | 1.3 | 42 | 139 |
+| powerdown | 1 | 20 | 116 | 116 |
+| settle | 16 | 3.4 | 61 | 588 |
+| stability | 4 | 2.6 | 85 | 263 |
+| stage | 4 | 9.21 | 272 | 1044 |
+| thd | 8 | 14.6 | 191 | 1319 |
+| wake | 4 | 17.2 | 261 | 829 |
 
 <!-- results end -->
 
@@ -87,6 +88,12 @@ give 0.048 to 0.059%, the first sample after a wake misses against the
 end of its own amplify phase at slow_hot (0.060%), and the first sample
 after the change to gain 2 misses at slow (0.071%). Those rows are on
 the pending list with their runs.
+
+`make settle-long` runs the same two judged steps after 20 us of
+running at slow_hot, a hundred more cycles than the sign-off bench: on
+commit 5464836 it read 0.0462% for the positive step and
+0.0523% for the negative one, against 0.0465% and 0.0531% in the
+sign-off run above.
 
 The wake_error figure is the first sample after ready against the end
 of its own amplify phase. Against the settled output of the held input,
@@ -101,19 +108,15 @@ same input.
 The OTA's DC gain is taken in amplify, with the tail and sink lines held
 at their amplify-phase levels and the output common mode at the CMFB's
 balance.
-`make settle-long` runs the same two judged steps after 20 us of
-running at slow_hot, a hundred more cycles than the sign-off bench: on
-commit 5464836 it read 0.0462% for the positive step and
-0.0523% for the negative one, against 0.0465% and 0.0531% in the
-sign-off run above.
 
-`.ci/run` on a fresh clone of commit 5464836, the run of the tables
-above, took 37 min 55 s of wall time and 153.8 CPU-minutes (user time
+`.ci/run` on a fresh clone of commit 71a02ec, the run of the tables
+above, took 25 min 41 s of wall time and 111.5 CPU-minutes (user time
 of the whole run, with an empty HOME on this 8-core machine), against
-the 170 that it may take. Its ngspice runs took 8,470 s of CPU time:
-7,164 s in the rows of the table above and 1,306 s in the planted
-faults. The run before these changes, on commit 13f094f, spent 22,800 s
-in its ngspice runs. Three causes were removed (design failures,
+the 170 that it may take. Its ngspice runs took 6,327 s of CPU time:
+5,552 s in the rows of the table above and 775 s in the planted faults.
+The run on commit 5464836 gave the same figures in 37 min 55 s and 153.8
+CPU-minutes, and the run on commit 13f094f spent 22,800 s in its
+ngspice runs. Three causes were removed after that run (design failures,
 section 44): the stage's benches simulate the core's extraction with
 its identical fingers folded into one instance each, the decks that
 solve DC points tie the wake one-shot's delay node to avdd so that the
@@ -147,12 +150,12 @@ bench with the input common mode at vcm +- 0.1 V. In its run on commit
 worst), the OTA gain (66.8 dB), both phase margins, the wake time and
 the first sample after wake against the end of its own amplify phase
 (0.023% at worst, not judged against the settled output), and both
-kicked lines kept a time constant of at least 3.0 us. Three cases fail and are on
-the pending list: the noise at tt, 1.62 V, 85 C (121.8 uV) and at ss,
-1.62 V, 85 C with low passives (130.9 uV), settling at slow_hot with
-the input common mode 0.1 V above vcm (0.059%), and the run at slow,
-gain 1, with the input common mode 0.1 V below vcm, whose transient
-stopped at 0.64 us. doc/crossings.rst has every figure.
+kicked lines kept a time constant of at least 3.0 us. Three cases fail
+and are on the pending list: the noise at tt, 1.62 V, 85 C (121.8 uV)
+and at ss, 1.62 V, 85 C with low passives (130.9 uV), settling at
+slow_hot with the input common mode 0.1 V above vcm (0.059%), and the
+run at slow, gain 1, with the input common mode 0.1 V below vcm, whose
+transient stopped at 0.64 us. doc/crossings.rst has every figure.
 
 ### Effect of the clock-feedthrough compensation
 
