@@ -1,10 +1,10 @@
-<!-- written by tools/datasheet.py (make datasheet) on commit efea862; do not edit -->
+<!-- written by tools/datasheet.py (make datasheet) on commit 9bc8f44; do not edit -->
 
 # noasettle-pga datasheet
 
 ## 1 General description
 
-noasettle-pga is a fully differential switched-capacitor programmable-gain stage, built as a SKY130 hard macro for the multiplexed electrode front end of a wearable ECG and bio-impedance chip, where it drives the chip's 12-bit SAR ADC. Each side samples the input on 2 pF in phase 1. In phase 2 a part of that array, chosen by the gain pins, is flipped around a folded-cascode OTA, which gives gains of 1, 2, 4 and 8. At the start of amplify, MOS capacitors driven from the phase clocks kick the OTA's tail and sink bias lines (clock-feedthrough compensation), which shortens settling. The output settles to 0.05% 80 ns into amplify at a 5 MHz clock. A SystemVerilog sequencer clocked by p1 registers the gain code, powers the stage down between bursts and wakes it in a fixed number of cycles, after which it raises ready.
+noasettle-pga is a fully differential switched-capacitor programmable-gain stage, built as a SKY130 hard macro for the multiplexed electrode front end of a wearable ECG and bio-impedance chip, where it drives the chip's 12-bit SAR ADC. Each side samples the input on 2 pF in phase 1. In phase 2 a part of that array, chosen by the gain pins, is flipped around a folded-cascode OTA, which gives gains of 1, 2, 4 and 8. At the start of amplify, MOS capacitors driven from the phase clocks kick the OTA's tail and sink bias lines (clock-feedthrough compensation), which shortens settling. The output settles to 0.05% 80 ns into amplify at a 5 MHz clock, except at slow_hot, and the first samples after a wake or a gain change can miss that limit (section 4.1 and the pending list). A SystemVerilog sequencer clocked by p1 registers the gain code, powers the stage down between bursts and wakes it in a fixed number of cycles, after which it raises ready.
 
 ## 2 Pins
 
@@ -21,7 +21,7 @@ The macro's pins are listed in the table below. The sequencer runs on dvdd, and 
 | p1, p1d, p2, p2d | input | Non-overlapping phase clocks, 5 MHz; p1 also clocks the sequencer |
 | g1, g0 | input | Gain 1, 2, 4, 8 for codes 00, 01, 10, 11 |
 | pd | input | Power-down, active high; resets the sequencer |
-| ready | output | High while the stage meets its specification at the registered gain |
+| ready | output | Raised a fixed number of p1 cycles after a wake or a gain change; the first samples after it can miss the settling limit (see the pending list) |
 
 ## 3 Operating conditions
 
@@ -59,7 +59,7 @@ Each row of the specification is given with the worst figure over the points tha
 
 ### 4.1 Whole stage
 
-The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in build/signoff/noasettle, whose values file is dated 2026-12-26 12:15 UTC. The checkout that holds that folder was at commit 5464836 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
+The rows of `signoff/noasettle.toml` are given below. They come from `signoff run signoff/noasettle.toml` in build/signoff/noasettle, whose values file is dated 2026-12-27 01:46 UTC. The checkout that holds that folder was at commit 9bc8f44 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -90,9 +90,13 @@ The rows of `signoff/noasettle.toml` are given below. They come from `signoff ru
 
 `settle_g2` misses its limit by 0.003103 % at slow_hot gain=2 (a binding row). `settle_g2_mismatch` misses its limit by 0.008902 % at slow_hot gain=2 sample 3 (a binding row). `wake_error` misses its limit by 0.009509 % at slow_hot gain=2 (a binding row). `settle_g8` misses its limit by 3.722 % at slow_hot gain=8 (a stretch row, which gates nothing). `gain_change` misses its limit by 0.02055 % at slow (a binding row). The values file labels the simulated figures 'schematic', as sign-off does for a configuration of kind models. The run's cell folder holds the extraction of ota_core that its benches simulated.
 
+The OTA's DC gain is taken in amplify, with the tail and sink lines held at their amplify-phase levels and the output common mode at the CMFB's balance.
+
+The `wake_error` figure is the first sample after ready against the end of its own amplify phase. Against the settled output of the held input, which the row names, the first sample after ready misses 0.05% at every corner when pd is released soon after power-on with the vcm pin uncharged, and at slow when it is released 0.4 us after the supply comes up with the pin's load already at avdd/2. No bench of the project makes that comparison. The misses come from runs on commit cdfcb1e that held the first sample against an amplify phase nine cycles later with the same input.
+
 ### 4.2 OTA core alone
 
-The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in build/signoff/ota_core, whose values file is dated 2026-12-26 12:34 UTC. The checkout that holds that folder was at commit 5464836 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
+The rows of `signoff/ota_core.toml` are given below. They come from `signoff run signoff/ota_core.toml` in build/signoff/ota_core, whose values file is dated 2026-12-27 01:57 UTC. The checkout that holds that folder was at commit 9bc8f44 when this datasheet was generated, and the run's verdict was SIGNOFF OPEN.
 
 | Row | Parameter | Limit | Worst | Unit | Where | Margin | Points | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -155,7 +159,7 @@ The input common-mode runs are given below (settling error at 80 ns, the worse o
 
 ## 7 Typical performance
 
-The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit efea862, one run folder each under build/datasheet. They are not rows of the specification.
+The plots below come from runs of `signoff sim` that `make datasheet` makes at the typical corner (tt, 1.8 V, 27 C) on commit 9bc8f44, one run folder each under build/datasheet. They are not rows of the specification.
 
 ### 7.1 Settling
 
